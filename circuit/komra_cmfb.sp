@@ -1,0 +1,19 @@
+* KOMRA common-mode loop
+.subckt komra_cmfb colp coln vcmi steer otatail vcc gnd
+
+* collector common-mode sense
+XRSEP colp cm gnd rppd w=0.5u l=9.5u ; 5 kohm, keeps the sense pole above 500 MHz
+XRSEN coln cm gnd rppd w=0.5u l=9.5u ; mirror of XRSEP
+
+* five-transistor OTA, sense on the output side so that a high common mode pulls out low
+XM1 d1 vcmi otatail gnd sg13_hv_nmos w=40u l=0.5u ng=8 ; near weak inversion, low Vgs for headroom
+XM2 out cm otatail gnd sg13_hv_nmos w=40u l=0.5u ng=8 ; same as XM1
+XM3 d1 d1 vcc vcc sg13_hv_pmos w=40u l=0.5u ng=8 ; low Vsg, leaves the input pair its Vds
+XM4 out d1 vcc vcc sg13_hv_pmos w=40u l=0.5u ng=8 ; same as XM3
+
+* level-shifting transconductor into the tail reference
+XM5 steer out vcc vcc sg13_hv_pmos w=160u l=0.5u ng=32 ; four times XM4, about 200 uA at balance
+
+* compensation
+XCC out vcc cap_cmim w=45u l=45u ; 3 pF, dominant pole near 1 MHz, crossing near 80 MHz
+.ends komra_cmfb

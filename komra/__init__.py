@@ -1,0 +1,1 @@
+# KOMRA measurements

@@ -1,0 +1,48 @@
+# Shared test helpers
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+# Put the repository root on the path so that plain "pytest" finds the komra package too
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+
+def kit_root():
+    """Return the IHP SG13G2 kit folder, failing the test if it is missing."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit cannot be found")
+    kit = pathlib.Path(root) / "ihp-sg13g2"
+    if not (kit / "libs.tech/ngspice/models/cornerRES.lib").is_file():
+        pytest.fail(f"no IHP SG13G2 kit under {kit}")
+    return kit
+
+
+def run_ngspice(deck, folder, kit=False):
+    """Run a deck in batch mode in folder, failing the test if ngspice is missing or reports an error."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    environment = dict(os.environ)
+    if kit:
+        shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+        environment["PDK"] = "ihp-sg13g2"
+    (folder / "deck.cir").write_text(deck)
+    print(f"running ngspice in {folder}")
+    result = subprocess.run(
+        ["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120
+    )
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        pytest.fail(f"ngspice failed, see {folder / 'ngspice.log'}")
+    return folder
+
+
+@pytest.fixture
+def ngspice(tmp_path):
+    """Return a function that runs a deck in a fresh folder and returns the folder."""
+    return lambda deck, kit=False: run_ngspice(deck, tmp_path, kit)
