@@ -106,6 +106,12 @@ XRF2AN colp lgn1 gnd rppd w=5u l=0.5u ; mirror of XRF2AP
 XMSN   lgn1 gate lgn2 vcc sg13_hv_pmos w=80u l=0.4u ng=16 ; mirror of XMSP
 XRF2BN lgn2 inn gnd rppd w=5u l=0.5u ; mirror of XRF2AP
 
+* collector clamps
+* Tie the clamp bases to VCC, since no higher level exists. With the follower supply near
+* VCMI this holds the largest follower Vce under 1.5 V in an overload.
+XQCP vcc vcc colp gnd npn13G2 Nx=1 ; off by 0.3 V or more at the operating point
+XQCN vcc vcc coln gnd npn13G2 Nx=1 ; mirror of XQCP
+
 * HG pull-up, so an open pin selects high gain
 XMPU hg gnd vcc vcc sg13_hv_pmos w=0.3u l=10u ; a few uA, any driver overrides it
 
@@ -113,8 +119,8 @@ XMPU hg gnd vcc vcc sg13_hv_pmos w=0.3u l=10u ; a few uA, any driver overrides i
 XMB1P hgb hg vcc vcc sg13_hv_pmos w=2u l=0.5u ; plain inverter
 XMB1N hgb hg gnd gnd sg13_hv_nmos w=1u l=0.5u ; plain inverter
 * slow the gate edge to 10 ns or more, because a fast edge kicks the collector common mode
-XMB2P gate hgb vcc vcc sg13_hv_pmos w=0.3u l=6u ; starved pull-up, tens of ns edge
-XMB2N gate hgb gnd gnd sg13_hv_nmos w=0.3u l=12u ; starved pull-down, tens of ns edge
+XMB2P gate hgb vcc vcc sg13_hv_pmos w=2u l=1u ; about 80 uA, a 20 ns edge on 0.6 pF
+XMB2N gate hgb gnd gnd sg13_hv_nmos w=1.5u l=3u ; about 80 uA, a 20 ns edge on 0.6 pF
 XCG   gate gnd cap_cmim w=10u l=10u ; 150 fF, sets the edge with the starved inverter
 
 * estimated wire loads

@@ -1,8 +1,8 @@
 * KOMRA output followers
 .subckt komra_output colp coln outp outn vcmi lssink regsink passgate vcc gnd
 
-* follower p, 8 separate instances for mismatch averaging
-XQFP1 vfc colp outp gnd npn13G2 Nx=1 ; 0.55 mA each, fT near 260 GHz
+* follower p, 12 separate instances, for its offset in low gain
+XQFP1 vfc colp outp gnd npn13G2 Nx=1 ; 0.36 mA each, fT near 230 GHz
 XQFP2 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
 XQFP3 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
 XQFP4 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
@@ -10,6 +10,10 @@ XQFP5 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
 XQFP6 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
 XQFP7 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
 XQFP8 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
+XQFP9 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
+XQFP10 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
+XQFP11 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
+XQFP12 vfc colp outp gnd npn13G2 Nx=1 ; same as XQFP1
 
 * follower n
 XQFN1 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
@@ -20,6 +24,10 @@ XQFN5 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
 XQFN6 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
 XQFN7 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
 XQFN8 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
+XQFN9 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
+XQFN10 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
+XQFN11 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
+XQFN12 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
 
 * follower collector supply near VCMI + 0.1 V
 * Hold the follower collectors near VCMI rather than VCC, because a collector at VCC puts

@@ -9,7 +9,19 @@ import sys
 import pytest
 
 # Put the repository root on the path so that plain "pytest" finds the komra package too
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+
+def run_post(module, folder):
+    """Run a bench's post script on the files in folder as signoff does, and return the finished process."""
+    print(f"running {module} on {folder}")
+    result = subprocess.run(
+        [sys.executable, "-m", module], cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(folder)},
+        capture_output=True, text=True, timeout=60,
+    )
+    print(result.stdout + result.stderr)
+    return result
 
 
 def kit_root():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 import skrf
 
-from komra.sparam import k_min, mixed_mode, read_sparameters, read_wrdata, rollett_k
+from komra.sparam import k_min, least_k, mixed_mode, read_sparameters, read_wrdata, rollett_k
 
 GM = 0.2
 PORT_OHM = 50.0
@@ -94,6 +94,47 @@ def test_k_min_frequency_range():
         k_min([stable, unstable], f_start=0.5e9, f_stop=2.5e9)
     with pytest.raises(ValueError):
         k_min([], 1e9, 2e9)
+
+
+def sweep(reverse_by_frequency):
+    """Return the Sdd of the known amplifier with its reverse transconductance set point by point."""
+    frequencies = sorted(reverse_by_frequency)
+    s = np.concatenate([amplifier(reverse_by_frequency[f], frequencies=(f,)).s for f in frequencies])
+    network = skrf.Network(frequency=skrf.Frequency.from_f(np.array(frequencies), unit="Hz"), s=s, z0=PORT_OHM)
+    return mixed_mode(network)
+
+
+def test_least_k_and_its_frequency():
+    print("checking the least K and where it lies, worst point in the middle")
+    sdd = sweep({10e6: 1e-3, 1e9: 2e-3, 100e9: 1e-3})
+    assert least_k(sdd, 10e6, 100e9) == pytest.approx((1.0, 1e9), rel=1e-9)
+
+
+@pytest.mark.parametrize("worst", [10e6, 100e9])
+def test_least_k_at_either_end(worst):
+    print(f"checking the least K at {worst:g} Hz")
+    reverse = {10e6: 1e-3, 1e9: 1e-3, 100e9: 1e-3}
+    reverse[worst] = 3e-3
+    assert least_k(sweep(reverse), 10e6, 100e9) == pytest.approx((1 / 3, worst), rel=1e-9)
+
+
+def test_least_k_ignores_points_outside_band():
+    sdd = sweep({1e6: 3e-3, 10e6: 1e-3, 100e9: 2e-3, 200e9: 3e-3})
+    assert least_k(sdd, 10e6, 100e9) == pytest.approx((1.0, 100e9), rel=1e-9)
+
+
+@pytest.mark.parametrize("band", [(1e6, 100e9), (10e6, 200e9)], ids=["low-end-missing", "high-end-missing"])
+def test_least_k_refuses_short_sweep(band):
+    with pytest.raises(ValueError):
+        least_k(sweep({10e6: 1e-3, 100e9: 1e-3}), *band)
+
+
+@pytest.mark.filterwarnings("ignore:divide by zero")
+def test_least_k_refuses_zero_transmission():
+    sdd = sweep({10e6: 1e-3, 100e9: 1e-3})
+    sdd.s[0, 1, 0] = 0
+    with pytest.raises(ValueError):
+        least_k(sdd, 10e6, 100e9)
 
 
 def test_mixed_mode_refuses_wrong_network():

@@ -1,0 +1,87 @@
+KOMRA pulse response, range changes and overload
+.include $ROOT/circuit/komra.sp
+
+* differential source, 50 ohm a side, open-circuit differential voltage v(stim)
+VCMS cms 0 {vcmi}
+ESP sp cms stim 0 0.5
+ESN sn cms stim 0 -0.5
+RSP sp inp 50
+RSN sn inn 50
+
+* 20 mV pulses with 25 ps ramps, 20 ps from 10 to 90 percent
+VPLG stim s1 pulse(0 20m 1200n 25p 25p 3n)
+VPHG s1 s2 pulse(0 20m 2300n 25p 25p 3n)
+
+* 0 dBm bursts at 1 GHz, 5 cycles each, 0.894 V open-circuit peak into 100 ohm
+* The second source of each pair starts exactly five periods later in antiphase and cancels the first.
+VBLG s2 s3 sin(0 0.894 1g 1210n)
+VBLGX s3 s4 sin(0 -0.894 1g 1215n)
+VBHG s4 s5 sin(0 0.894 1g 2310n)
+VBHGX s5 0 sin(0 -0.894 1g 2315n)
+
+* time points every picosecond through the HG edge
+* The step control alone leaves about 8 ps between points on a 35 ps output edge, so this
+* source adds breakpoints there. It is not connected to the circuit.
+VTICK tick 0 pulse(0 1 2299.99n 1p 1p 1p 4p 60)
+RTICK tick 0 1k
+
+* time points every 10 ps through each burst
+* Gear integration alone stops with a timestep too small at slow_hot when the HG burst cuts
+* pair devices off against the clamps, and a short maximum step over the whole run takes
+* eight minutes, so these sources hold the step short only where the bursts are.
+VTICKL tickl 0 pulse(0 1 1209n 1p 1p 1p 10p 700)
+RTICKL tickl 0 1k
+VTICKH tickh 0 pulse(0 1 2309n 1p 1p 1p 10p 700)
+RTICKH tickh 0 1k
+
+* loads
+RLP outp 0 1k
+RLN outn 0 1k
+CLP outp 0 100f
+CLN outn 0 100f
+
+* supply, references and range, HG low from 200 to 1300 ns with 1 ns edges
+VCC vcc 0 {vdd}
+VCMI vcmi 0 {vcmi}
+IREF vcc iref {iref}
+VHG hg 0 pwl(0 {vdd} 200n {vdd} 201n 0 1300n 0 1301n {vdd})
+
+XDUT inp inn outp outn hg vcmi iref vcc 0 komra
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* collector and emitter of every npn13G2
+set terminals = ( xdut.colp xdut.coln xdut.xcore.ep1 xdut.xcore.ep2 xdut.xcore.ep3 xdut.xcore.ep4 )
+set terminals = ( $terminals xdut.xcore.ep5 xdut.xcore.ep6 xdut.xcore.ep7 xdut.xcore.ep8 )
+set terminals = ( $terminals xdut.xcore.ep9 xdut.xcore.ep10 xdut.xcore.ep11 xdut.xcore.ep12 )
+set terminals = ( $terminals xdut.xcore.ep13 xdut.xcore.ep14 xdut.xcore.ep15 xdut.xcore.ep16 )
+set terminals = ( $terminals xdut.xcore.en1 xdut.xcore.en2 xdut.xcore.en3 xdut.xcore.en4 )
+set terminals = ( $terminals xdut.xcore.en5 xdut.xcore.en6 xdut.xcore.en7 xdut.xcore.en8 )
+set terminals = ( $terminals xdut.xcore.en9 xdut.xcore.en10 xdut.xcore.en11 xdut.xcore.en12 )
+set terminals = ( $terminals xdut.xcore.en13 xdut.xcore.en14 xdut.xcore.en15 xdut.xcore.en16 )
+set terminals = ( $terminals xdut.xout.vfc outp outn vcc )
+set terminals = ( $terminals iref xdut.xbias.er xdut.otatail xdut.xbias.eot xdut.steer xdut.xbias.est )
+set terminals = ( $terminals xdut.lssink xdut.xbias.els xdut.regsink xdut.xbias.erg )
+set terminals = ( $terminals xdut.xbias.esp1 xdut.xbias.esp2 xdut.xbias.esp3 xdut.xbias.esp4 )
+set terminals = ( $terminals xdut.xbias.esn1 xdut.xbias.esn2 xdut.xbias.esn3 xdut.xbias.esn4 )
+set terminals = ( $terminals xdut.tail xdut.xbias.et1 xdut.xbias.et2 xdut.xbias.et3 )
+set terminals = ( $terminals xdut.xbias.et4 xdut.xbias.et5 xdut.xbias.et6 )
+
+* flattened netlist, from which the post finds every npn13G2
+listing expand > listing.txt
+
+* tighter tolerance and Gear integration through the overload
+* With reltol=1e-4, ngspice stops with a timestep too small in the LG burst at slow_hot, where
+* the burst cuts pair devices off and the kit's self-heating VBIC stalls.
+option reltol=1e-5
+option method=gear
+
+save stim hg vcmi vcc xdut.xcore.gate vcc#branch $terminals
+tran 10p 2330n 0 1n
+wrdata pulse.txt stim outp outn xdut.colp xdut.coln hg vcmi vcc xdut.xcore.gate vcc#branch
+wrdata terminals.txt $terminals
+.endc
+.end
