@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all tt test unit signoff clean
+.PHONY: all tt test unit signoff clean switch-sweep offset-groups
 
 # Run the whole circuit at the typical corner and print the results
 all: tt
@@ -32,3 +32,10 @@ signoff:
 clean:
 	rm -rf build .pytest_cache
 	find . -name __pycache__ -type d -prune -exec rm -rf {} +
+
+# Recorded design runs, outside CI
+switch-sweep:
+	$(PYTHON) scripts/switch_sweep.py
+
+offset-groups:
+	$(PYTHON) scripts/offset_groups.py

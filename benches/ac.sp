@@ -21,6 +21,9 @@ VHG hg 0 {vdd}
 
 XDUT inp inn outp outn hg vcmi iref vcc 0 komra
 
+* operating point guess
+.include $ROOT/benches/nodeset.sp
+
 .control
 set num_threads=1
 set wr_singlescale

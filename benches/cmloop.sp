@@ -31,6 +31,19 @@ IINJ 0 steerb dc 0 ac 0
 VSUP passgate regsink dc 0 ac 0
 ISUP 0 passgate dc 0 ac 0
 
+* operating point guess, as benches/nodeset.sp for the blocks wired here
+.nodeset v(colp)={vcmi} v(coln)={vcmi} v(inp)={vcmi} v(inn)={vcmi}
+.nodeset v(tail)={vcmi-0.85} v(outp)={vcmi-0.85} v(outn)={vcmi-0.85}
+.nodeset v(iref)=1.0 v(steerb)=1.0 v(xout.vfc)={vcmi+0.14}
+.nodeset v(xcore.ep1)={vcmi-0.8} v(xcore.en1)={vcmi-0.8} v(xcore.ep2)={vcmi-0.8} v(xcore.en2)={vcmi-0.8} v(xcore.ep3)={vcmi-0.8} v(xcore.en3)={vcmi-0.8} v(xcore.ep4)={vcmi-0.8} v(xcore.en4)={vcmi-0.8}
+.nodeset v(xcore.ep5)={vcmi-0.8} v(xcore.en5)={vcmi-0.8} v(xcore.ep6)={vcmi-0.8} v(xcore.en6)={vcmi-0.8} v(xcore.ep7)={vcmi-0.8} v(xcore.en7)={vcmi-0.8} v(xcore.ep8)={vcmi-0.8} v(xcore.en8)={vcmi-0.8}
+.nodeset v(xcore.ep9)={vcmi-0.8} v(xcore.en9)={vcmi-0.8} v(xcore.ep10)={vcmi-0.8} v(xcore.en10)={vcmi-0.8} v(xcore.ep11)={vcmi-0.8} v(xcore.en11)={vcmi-0.8} v(xcore.ep12)={vcmi-0.8} v(xcore.en12)={vcmi-0.8}
+.nodeset v(xcore.ep13)={vcmi-0.8} v(xcore.en13)={vcmi-0.8} v(xcore.ep14)={vcmi-0.8} v(xcore.en14)={vcmi-0.8} v(xcore.ep15)={vcmi-0.8} v(xcore.en15)={vcmi-0.8} v(xcore.ep16)={vcmi-0.8} v(xcore.en16)={vcmi-0.8}
+.nodeset v(xbias.er)=0.2 v(xbias.eot)=0.2 v(xbias.est)=0.2 v(xbias.els)=0.2 v(xbias.erg)=0.2 v(xbias.et1)=0.2
+.nodeset v(xbias.et2)=0.2 v(xbias.et3)=0.2 v(xbias.et4)=0.2 v(xbias.et5)=0.2 v(xbias.et6)=0.2 v(xbias.esp1)=0.2
+.nodeset v(xbias.esp2)=0.2 v(xbias.esp3)=0.2 v(xbias.esp4)=0.2 v(xbias.esn1)=0.2 v(xbias.esn2)=0.2 v(xbias.esn3)=0.2
+.nodeset v(xbias.esn4)=0.2
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -23,6 +23,9 @@ VHG hg 0 {vdd}
 
 XDUT inp inn outp outn hg vcmi iref vcc 0 komra
 
+* operating point guess
+.include $ROOT/benches/nodeset.sp
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -33,17 +36,30 @@ foreach high 1 0
   set range = hg
   if $high = 0
     set range = lg
-    alter vhg dc = 0
   end
 
-  * sweep the source 30 mV either way
-  * The pins see a third to a half of the source, and a 3 sigma LG sample at slow_hot lies near 7 mV,
-  * so a narrower sweep can miss the zero.
-  dc vsd -30m 30m 0.5m
-  let vid = v(inp) - v(inn)
-  let outd = v(outp) - v(outn)
-  wrdata offset_{$range}.txt vid outd
-  destroy all
+  * sweep the source 30 mV either way, each half outward from zero
+  * The pins see a third to a half of the source, and a 3 sigma LG sample at slow_hot lies near
+  * 7 mV, so a narrower sweep can miss the zero. The operating point at the end of the sweep
+  * does not always converge in LG, not even from the balanced solution, so each half starts
+  * afresh at zero and steps outward.
+  foreach half 1 -1
+    reset
+    if $high = 0
+      alter vhg dc = 0
+    end
+    let stop = 30m*$half
+    let step = 0.5m*$half
+    set direction = up
+    if $half < 0
+      set direction = down
+    end
+    dc vsd 0 $&stop $&step
+    let vid = v(inp) - v(inn)
+    let outd = v(outp) - v(outn)
+    wrdata offset_{$range}_{$direction}.txt vid outd
+    destroy all
+  end
 end
 .endc
 .end

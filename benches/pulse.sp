@@ -48,6 +48,9 @@ VHG hg 0 pwl(0 {vdd} 200n {vdd} 201n 0 1300n 0 1301n {vdd})
 
 XDUT inp inn outp outn hg vcmi iref vcc 0 komra
 
+* operating point guess
+.include $ROOT/benches/nodeset.sp
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -95,11 +95,11 @@ XRCP vcc colp gnd rppd w=8u l=6.3u ; 213 ohm, sets 2.35 mA with VCC - VCMI = 0.5
 XRCN vcc coln gnd rppd w=8u l=6.3u ; mirror of XRCP
 
 * HG feedback
-XRF1P coln inp gnd rppd w=2u l=3u ; 424 ohm, about 15.5 dB matched gain at slow_hot
+XRF1P coln inp gnd rppd w=2u l=3u ; 424 ohm, about 16.3 dB at tt and 14.5 dB at slow_hot
 XRF1N colp inn gnd rppd w=2u l=3u ; mirror of XRF1P
 
 * LG legs, split around the switch so its capacitance sits behind resistance
-XRF2AP coln lgp1 gnd rppd w=5u l=0.5u ; 40 ohm, sets LG with the switch near 7.5 dB
+XRF2AP coln lgp1 gnd rppd w=5u l=0.5u ; 40 ohm, with the switch sets LG near 8 dB at tt
 XMSP   lgp1 gate lgp2 vcc sg13_hv_pmos w=80u l=0.4u ng=16 ; about 135 ohm on, 27 fF an end off
 XRF2BP lgp2 inp gnd rppd w=5u l=0.5u ; same as XRF2AP
 XRF2AN colp lgn1 gnd rppd w=5u l=0.5u ; mirror of XRF2AP
@@ -119,9 +119,9 @@ XMPU hg gnd vcc vcc sg13_hv_pmos w=0.3u l=10u ; a few uA, any driver overrides i
 XMB1P hgb hg vcc vcc sg13_hv_pmos w=2u l=0.5u ; plain inverter
 XMB1N hgb hg gnd gnd sg13_hv_nmos w=1u l=0.5u ; plain inverter
 * slow the gate edge to 10 ns or more, because a fast edge kicks the collector common mode
-XMB2P gate hgb vcc vcc sg13_hv_pmos w=2u l=1u ; about 80 uA, a 20 ns edge on 0.6 pF
-XMB2N gate hgb gnd gnd sg13_hv_nmos w=1.5u l=3u ; about 80 uA, a 20 ns edge on 0.6 pF
-XCG   gate gnd cap_cmim w=10u l=10u ; 150 fF, sets the edge with the starved inverter
+XMB2P gate hgb vcc vcc sg13_hv_pmos w=1u l=1.6u ; about 25 uA, a rise near 28 ns on 0.6 pF at tt
+XMB2N gate hgb gnd gnd sg13_hv_nmos w=1u l=5u ; about 33 uA, a fall near 27 ns on 0.6 pF at tt
+XCG   gate gnd cap_cmim w=10u l=10u ; 150 fF, sets the edge with the slow inverter
 
 * estimated wire loads
 CWCP colp gnd 10f

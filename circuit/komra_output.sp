@@ -29,12 +29,12 @@ XQFN10 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
 XQFN11 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
 XQFN12 vfc coln outn gnd npn13G2 Nx=1 ; mirror of XQFP1
 
-* follower collector supply near VCMI + 0.1 V
+* follower collector supply near VCMI + 0.14 V
 * Hold the follower collectors near VCMI rather than VCC, because a collector at VCC puts
 * more than 1.5 V across a follower when its base falls at the fast corner.
 XMLS vcc vcmi lssink gnd sg13_hv_nmos w=20u l=1u ng=4 ; level shift, VCMI less one Vgs, near weak inversion
 XMR1 regsink lssink vfc vfc sg13_hv_pmos w=12u l=1u ng=2 ; sense device of the flipped follower, sets vfc = lssink + Vsg near VCMI + 0.14 V
-XMR2 vfc passgate vcc vcc sg13_hv_pmos w=640u l=0.4u ng=64 ; pass device, 9 mA with 0.27 V across at slow_hot
+XMR2 vfc passgate vcc vcc sg13_hv_pmos w=640u l=0.4u ng=64 ; pass device, 9 mA with 0.22 V across at slow_hot
 XCR  vfc gnd cap_cmim w=30u l=30u ; 1.4 pF, holds vfc at high frequency
 * The top level joins passgate to regsink. The port lets a bench break this loop.
 

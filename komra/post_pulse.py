@@ -12,6 +12,8 @@ IDLE = {"hg": (100e-9, 200e-9), "lg": (1100e-9, 1200e-9)}
 SETTLE = 2e-9
 LENGTH = 0.9e-9
 EDGE_SPAN = (-0.1e-9, 1e-9)
+CHANGE = {"lg": 200e-9, "hg": 1300e-9}
+CHANGE_SPAN = 500e-9
 
 
 def check_range(t, signals, name, start, stop):
@@ -21,6 +23,17 @@ def check_range(t, signals, name, start, stop):
     high = hg > 0.9 * vcc
     if high != (name == "hg") or (not high and hg > 0.1 * vcc):
         raise ValueError(f"HG is at {hg:.3f} V from {start:g} to {stop:g} s, not in range {name}")
+
+
+def gate_edge(t, gate, change):
+    """Return the 10 to 90 percent edge of the switch gate after the HG change at time change."""
+    inside = (t >= change - 50e-9) & (t <= change + CHANGE_SPAN)
+    start = window_mean(t, gate, change - 50e-9, change)
+    end = window_mean(t, gate, change + CHANGE_SPAN - 50e-9, change + CHANGE_SPAN)
+
+    # Turn a falling edge over, so that one rise measure serves both
+    sign = 1 if end > start else -1
+    return rise_time(t[inside], sign * gate[inside], initial=sign * start, final=sign * end)
 
 
 def main():
@@ -56,6 +69,11 @@ def main():
     rise = rise_time(t[inside], output[inside], initial=levels["output"][0], final=levels["output"][1])
     print(f"source edge, 10 to 90 percent: {1e12 * source_rise:.1f} ps, {inside.sum()} points in the edge window")
 
+    # Measure the switch gate edge of both range changes
+    edges = {name: gate_edge(t, signals["xdut.xcore.gate"], change) for name, change in CHANGE.items()}
+    for name, edge in edges.items():
+        print(f"switch gate edge into {name.upper()}, 10 to 90 percent: {1e9 * edge:.2f} ns")
+
     # Find the largest Vce of any npn13G2 over the whole run
     terminals = read_npn_terminals(folder / "listing.txt")
     t_nodes, nodes = read_table(folder / "terminals.txt")
@@ -68,6 +86,7 @@ def main():
     print(f"pulse_gain_hg_db = {gain['hg']:.4f}")
     print(f"rise_hg_ps = {1e12 * rise:.3f}")
     print(f"vce_max_v = {vce:.4f}")
+    print(f"gate_edge_ns = {1e9 * min(edges.values()):.3f}")
 
 
 if __name__ == "__main__":

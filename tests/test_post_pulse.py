@@ -31,13 +31,19 @@ def exponential(t, start):
     return np.where(t < start, 0.0, 1 - np.exp(-np.clip(t - start, 0, None) / TAU))
 
 
+def gate_wave(t, fall, rise):
+    """Return a switch gate with straight edges, so that each 10 to 90 percent edge is 0.8 of its ramp."""
+    return np.interp(t, [205e-9, 205e-9 + fall, 1305e-9, 1305e-9 + rise], [2.5, 0.0, 0.0, 2.5])
+
+
 def write_table(path, time, columns):
     lines = [" time " + " ".join(columns)]
     lines += [f" {t:.12e} " + " ".join(f"{values[i]:.12e}" for values in columns.values()) for i, t in enumerate(time)]
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder, current_hg=-13.7e-3, current_lg=-14.1e-3, invert=False, hg_stuck=False, vce_peak=1.42):
+def write_run(folder, current_hg=-13.7e-3, current_lg=-14.1e-3, invert=False, hg_stuck=False, vce_peak=1.42,
+              fall=20e-9, rise=25e-9):
     """Write the files of a pulse run whose figures are known."""
     t = time_grid()
 
@@ -58,7 +64,7 @@ def write_run(folder, current_hg=-13.7e-3, current_lg=-14.1e-3, invert=False, hg
     columns = {
         "stim": stim, "outp": 1.15 + output / 2, "outn": 1.15 - output / 2, "xdut.colp": np.full_like(t, 2.0),
         "xdut.coln": np.full_like(t, 2.0), "hg": hg, "vcmi": np.full_like(t, 2.0), "vcc": np.full_like(t, 2.5),
-        "xdut.xcore.gate": hg, "vcc#branch": current,
+        "xdut.xcore.gate": gate_wave(t, fall, rise) if not hg_stuck else hg, "vcc#branch": current,
     }
     write_table(folder / "pulse.txt", t, columns)
 
@@ -80,7 +86,7 @@ def test_known_pulse_run(tmp_path, current_hg, current_lg):
     result = run_post("komra.post_pulse", tmp_path)
     assert result.returncode == 0
     values = figures(result)
-    assert sorted(values) == ["power_mw", "pulse_gain_hg_db", "rise_hg_ps", "vce_max_v"]
+    assert sorted(values) == ["gate_edge_ns", "power_mw", "pulse_gain_hg_db", "rise_hg_ps", "vce_max_v"]
     assert values["power_mw"] == pytest.approx(2.5 * 14.1, abs=1e-3)
     assert values["pulse_gain_hg_db"] == pytest.approx(16.0, abs=2e-3)
     assert values["rise_hg_ps"] == pytest.approx(1e12 * TAU * math.log(9), abs=0.05)
@@ -121,3 +127,12 @@ def test_garbled_table_fails(tmp_path):
     text[500] = text[500].replace(text[500].split()[3], "nan")
     (tmp_path / "pulse.txt").write_text("\n".join(text) + "\n")
     assert run_post("komra.post_pulse", tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("fall, rise", [(20e-9, 25e-9), (25e-9, 20e-9)])
+def test_gate_edge_is_the_faster_of_the_two(tmp_path, fall, rise):
+    print(f"checking a {1e9 * fall:g} ns fall and a {1e9 * rise:g} ns rise")
+    write_run(tmp_path, fall=fall, rise=rise)
+    result = run_post("komra.post_pulse", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["gate_edge_ns"] == pytest.approx(0.8 * 20, rel=0.02)
