@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before the circuit was designed, and a second review added two cases.
 This table keeps each failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. Runs marked as pending are listed in ``signoff/pending`` and come with
-the corner work.
+the corner work. Figures are from the schematic, in the whole ``signoff run`` of the README's
+results table, unless a record in ``doc/records/`` is named.
 
 .. list-table::
    :header-rows: 1
