@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -58,3 +59,31 @@ def run_ngspice(deck, folder, kit=False):
 def ngspice(tmp_path):
     """Return a function that runs a deck in a fresh folder and returns the folder."""
     return lambda deck, kit=False: run_ngspice(deck, tmp_path, kit)
+
+
+def subcircuit(block):
+    """Return the ports and the instance lines, as lower-case word lists, of a block's subcircuit."""
+    text = (ROOT / "circuit" / f"{block}.sp").read_text().lower()
+    body = re.search(rf"(?ms)^\.subckt {block} ([^\n]*)\n(.*?)^\.ends", text)
+    if not body:
+        pytest.fail(f"circuit/{block}.sp has no subcircuit {block}")
+    instances = [line.split(";")[0].split() for line in body.group(2).splitlines() if line.startswith("x")]
+    return body.group(1).split(), instances
+
+
+def npn_terminals():
+    """Return the collector and emitter net of every npn13G2 below komra, as a bench with XDUT names them."""
+    top_ports, top_instances = subcircuit("komra")
+    bench = {port: port for port in top_ports} | {"gnd": "0"}
+    terminals = []
+    for words in top_instances:
+        instance, nets, block = words[0], words[1:-1], words[-1]
+        ports, instances = subcircuit(block)
+        if len(ports) != len(nets):
+            pytest.fail(f"{instance} of komra has {len(nets)} nets for the {len(ports)} ports of {block}")
+        outside = {port: bench.get(net, f"xdut.{net}") for port, net in zip(ports, nets)}
+        for device in instances:
+            if "npn13g2" in device:
+                name = lambda net: outside.get(net, f"xdut.{instance}.{net}")
+                terminals.append((name(device[1]), name(device[3])))
+    return terminals

@@ -1,47 +1,47 @@
-# Operating point guesses of the benches
+# Operating point guesses and saved terminals of the benches
 
-import pathlib
 import re
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-INSTANCES = {"komra_core": "xcore", "komra_bias": "xbias", "komra_output": "xout"}
+from conftest import ROOT, npn_terminals
+
+GUESSES = (("benches/nodeset.sp", "xdut."), ("benches/cmloop.sp", ""))
+NETS = {"colp", "coln", "tail", "steer", "steerb", "xout.vfc", "inp", "inn", "outp", "outn", "iref"}
 
 
-def emitter_nets():
-    """Return the net of every npn13G2 emitter, as the top level names it."""
-    nets = set()
-    for block, instance in INSTANCES.items():
-        text = (ROOT / "circuit" / f"{block}.sp").read_text().lower()
-        ports = re.search(rf"(?m)^\.subckt {block} (.*)$", text).group(1).split()
-        for line in text.splitlines():
-            words = line.split(";")[0].split()
-            if words and words[0].startswith("x") and "npn13g2" in words:
-                emitter = words[3]
-                nets.add(emitter if emitter in ports else f"{instance}.{emitter}")
-    return nets
+def deck_nets(path, pattern, prefix):
+    """Return the nets that the matching lines of a deck name, without the instance prefix."""
+    lines = [line for line in (ROOT / path).read_text().lower().splitlines() if re.match(pattern, line)]
+    return {net.removeprefix(prefix) for net in re.findall(r"v\(([^)]+)\)=", "\n".join(lines))}
 
 
-def guessed(path, prefix):
-    """Return the nets that the .nodeset lines of a deck set, without the instance prefix."""
-    text = (ROOT / path).read_text().lower()
-    nodes = re.findall(r"v\(([^)]+)\)=", "\n".join(line for line in text.splitlines() if line.startswith(".nodeset")))
-    return {node.removeprefix(prefix) for node in nodes}
+def emitters():
+    """Return every npn13G2 emitter net as a bench names it, without the XDUT prefix."""
+    return {emitter.removeprefix("xdut.") for _, emitter in npn_terminals()}
 
 
 def test_every_emitter_has_a_guess():
     """An npn13G2 emitter left out of the guesses can stall the operating point."""
-    nets = emitter_nets()
-    print(f"{len(nets)} emitter nets in the circuit")
-    for path, prefix in (("benches/nodeset.sp", "xdut."), ("benches/cmloop.sp", "")):
-        missing = sorted(nets - guessed(path, prefix))
+    print(f"{len(emitters())} emitter nets in the circuit")
+    for path, prefix in GUESSES:
+        missing = sorted(emitters() - deck_nets(path, r"\.nodeset", prefix))
         print(f"{path}: missing {missing}")
         assert not missing
 
 
 def test_guesses_name_existing_nets():
     """A guess of a net that no longer exists is a sign of a stale list."""
-    nets = emitter_nets() | {"colp", "coln", "tail", "steer", "steerb", "xout.vfc", "inp", "inn", "outp", "outn", "iref"}
-    for path, prefix in (("benches/nodeset.sp", "xdut."), ("benches/cmloop.sp", "")):
-        stale = sorted(guessed(path, prefix) - nets)
+    for path, prefix in GUESSES:
+        stale = sorted(deck_nets(path, r"\.nodeset", prefix) - emitters() - NETS)
         print(f"{path}: stale {stale}")
         assert not stale
+
+
+def test_terminals_cover_every_npn13g2():
+    """The transient benches save the collector and emitter of every npn13G2, and nothing else."""
+    text = (ROOT / "benches/terminals.sp").read_text().lower()
+    saved = {word for line in text.splitlines() if line.startswith("set terminals") for word in line.split()}
+    saved -= {"set", "terminals", "=", "(", ")", "$terminals"}
+    needed = {net for pair in npn_terminals() for net in pair} - {"0"}
+    print(f"{len(needed)} terminal nets needed, {len(saved)} saved")
+    assert sorted(needed - saved) == []
+    assert sorted(saved - needed) == []

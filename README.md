@@ -106,7 +106,7 @@ Each bench in `benches/` is a plain ngspice deck. It drives the inputs through 5
 | pulse | transient with a 20 ps pulse in each range, both range changes and a 0 dBm burst in each range | pulse gain, rise time, largest Vce of all 77 npn13G2, supply power, gate edge |
 | startup | transient from a 100 ns ramp of VCC, VCMI and IREF, in both ranges | settling time of the collector common mode, and the largest Vce as a note |
 
-Every bench that starts from an operating point includes `benches/nodeset.sp`, which sets each bias node and each npn13G2 emitter near its expected value. The kit's self-heating VBIC can otherwise stall ngspice's operating point.
+Every bench that starts from an operating point includes `benches/nodeset.sp`, which sets each bias node and each npn13G2 emitter near its expected value. The kit's self-heating VBIC can otherwise stall ngspice's operating point. The pulse and startup benches take the collector and emitter nets of every npn13G2 from `benches/terminals.sp`. `tests/test_nodeset.py` fails when either list falls out of step with the circuit.
 
 ## Documents
 
