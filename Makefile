@@ -5,15 +5,20 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all tt test unit signoff clean switch-sweep offset-groups
+.PHONY: all tt test unit signoff clean layout lvs-klayout layout-png crossings offset-300 bad-inputs switch-sweep offset-groups
 
 # Run the whole circuit at the typical corner and print the results
+# Keep the whole output of each run in a log first, because a pipe into head would hide the
+# exit status of a bench that fails.
 all: tt
 
 tt:
+	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
-	  signoff sim signoff/komra.toml $$bench --corner tt | head -n 1 || exit 1; \
+	  signoff sim signoff/komra.toml $$bench --corner tt > build/tt.$$bench.log 2>&1; \
+	  status=$$?; head -n 1 build/tt.$$bench.log; \
+	  [ $$status -eq 0 ] || { cat build/tt.$$bench.log; exit 1; }; \
 	  cat build/signoff/komra.sim.$$bench/spec/table.md || exit 1; \
 	done
 
@@ -23,17 +28,46 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Drawn blocks, written to build/gds
+LAYOUTS := $(wildcard layout/komra_*.py)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	@mkdir -p build/gds
+	@for script in $(LAYOUTS); do \
+	  echo "== drawing $$script"; \
+	  klayout -zz -r $$script || exit 1; \
+	done
+
+lvs-klayout: layout
+	$(PYTHON) scripts/lvs_klayout.py
+
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py
 
 clean:
 	rm -rf build .pytest_cache
 	find . -name __pycache__ -type d -prune -exec rm -rf {} +
 
 # Recorded design runs, outside CI
+JOBS ?= $(shell nproc)
+
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+offset-300:
+	$(PYTHON) scripts/offset_300.py --jobs $(JOBS)
+
+bad-inputs:
+	$(PYTHON) scripts/bad_inputs.py --jobs $(JOBS)
+
 switch-sweep:
 	$(PYTHON) scripts/switch_sweep.py
 
