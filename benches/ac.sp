@@ -1,4 +1,9 @@
 KOMRA small-signal gain, bandwidth, match and common mode
+* every block, then the top level, so that signoff can swap in the drawn blocks
+.include $ROOT/circuit/komra_core.sp
+.include $ROOT/circuit/komra_bias.sp
+.include $ROOT/circuit/komra_output.sp
+.include $ROOT/circuit/komra_cmfb.sp
 .include $ROOT/circuit/komra.sp
 
 * differential source, 50 ohm a side, open-circuit differential voltage of 1

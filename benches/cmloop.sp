@@ -1,5 +1,11 @@
 KOMRA loop gains of the common-mode loop and the follower supply
 
+* every block, so that signoff can swap in the drawn blocks
+.include $ROOT/circuit/komra_core.sp
+.include $ROOT/circuit/komra_bias.sp
+.include $ROOT/circuit/komra_output.sp
+.include $ROOT/circuit/komra_cmfb.sp
+
 * source, 50 ohm a side at VCMI
 VSP sp 0 dc {vcmi}
 VSN sn 0 dc {vcmi}

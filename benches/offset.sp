@@ -1,4 +1,9 @@
 KOMRA input-referred offset
+* every block, then the top level, so that signoff can swap in the drawn blocks
+.include $ROOT/circuit/komra_core.sp
+.include $ROOT/circuit/komra_bias.sp
+.include $ROOT/circuit/komra_output.sp
+.include $ROOT/circuit/komra_cmfb.sp
 .include $ROOT/circuit/komra.sp
 
 * differential source, 50 ohm a side, swept by v(vsd) around the input common mode

@@ -1,4 +1,9 @@
 KOMRA four-port S-parameters
+* every block, then the top level, so that signoff can swap in the drawn blocks
+.include $ROOT/circuit/komra_core.sp
+.include $ROOT/circuit/komra_bias.sp
+.include $ROOT/circuit/komra_output.sp
+.include $ROOT/circuit/komra_cmfb.sp
 .include $ROOT/circuit/komra.sp
 
 * input ports 1 and 2, 50 ohm each, at the input common mode

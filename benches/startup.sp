@@ -1,4 +1,9 @@
 KOMRA start-up from a supply ramp
+* every block, then the top level, so that signoff can swap in the drawn blocks
+.include $ROOT/circuit/komra_core.sp
+.include $ROOT/circuit/komra_bias.sp
+.include $ROOT/circuit/komra_output.sp
+.include $ROOT/circuit/komra_cmfb.sp
 .include $ROOT/circuit/komra.sp
 
 * supply, references, range and inputs ramp together over 100 ns
