@@ -34,11 +34,11 @@ XQRG regsink iref erg gnd npn13G2 Nx=1 ; about 55 uA for the sense device in kom
 XRRG erg gnd gnd rppd w=0.5u l=7u ; same as XRLS
 
 * tail reference from the common-mode loop
-XQST steer steer est gnd npn13G2 Nx=1 ; diode, about 200 uA from komra_cmfb
+XQST steer steer est gnd npn13G2 Nx=1 ; diode, about 310 uA from komra_cmfb
 XRST est gnd gnd rppd w=0.5u l=1.6u ; 970 ohm, as XRR
 
 * tail, 24 times the steering current
-XQT1 tail steer et1 gnd npn13G2 Nx=4 ; 0.78 mA each
+XQT1 tail steer et1 gnd npn13G2 Nx=4 ; 1.23 mA each
 XQT2 tail steer et2 gnd npn13G2 Nx=4 ; same as XQT1
 XQT3 tail steer et3 gnd npn13G2 Nx=4 ; same as XQT1
 XQT4 tail steer et4 gnd npn13G2 Nx=4 ; same as XQT1

@@ -12,8 +12,8 @@ XM3 d1 d1 vcc vcc sg13_hv_pmos w=40u l=0.5u ng=8 ; low Vsg, leaves the input pai
 XM4 out d1 vcc vcc sg13_hv_pmos w=40u l=0.5u ng=8 ; same as XM3
 
 * level-shifting transconductor into the tail reference
-XM5 steer out vcc vcc sg13_hv_pmos w=160u l=0.5u ng=32 ; four times XM4, about 200 uA at balance
+XM5 steer out vcc vcc sg13_hv_pmos w=160u l=0.5u ng=32 ; four times XM4, about 310 uA at balance
 
 * compensation
-XCC out vcc cap_cmim w=45u l=45u ; 3 pF, dominant pole near 1 MHz, crossing near 80 MHz
+XCC out vcc cap_cmim w=50u l=50u ; 3.7 pF, dominant pole near 1 MHz, 65 deg or more at every crossing
 .ends komra_cmfb

@@ -3,7 +3,7 @@
 
 * input pair, side p (base inp, collector coln)
 * 16 separate instances, because the kit draws npn13G2 mismatch per instance
-XQP1  coln inp ep1  gnd npn13G2 Nx=1 ; 145 uA each, fT near 170 GHz
+XQP1  coln inp ep1  gnd npn13G2 Nx=1 ; 230 uA each
 XQP2  coln inp ep2  gnd npn13G2 Nx=1 ; same as XQP1
 XQP3  coln inp ep3  gnd npn13G2 Nx=1 ; same as XQP1
 XQP4  coln inp ep4  gnd npn13G2 Nx=1 ; same as XQP1
@@ -91,20 +91,20 @@ XCE15 ep15 en15 cap_cmim w=8.2u l=8.2u ; same as XCE1
 XCE16 ep16 en16 cap_cmim w=8.2u l=8.2u ; same as XCE1
 
 * collector loads
-XRCP vcc colp gnd rppd w=8u l=6.3u ; 213 ohm, sets 2.35 mA with VCC - VCMI = 0.5 V, 8 um for 0.3 mA/um
-XRCN vcc coln gnd rppd w=8u l=6.3u ; mirror of XRCP
+XRCP vcc colp gnd rppd w=8u l=3.9u ; 135 ohm, sets 3.7 mA with VCC - VCMI = 0.5 V, for HG gain and bandwidth at 2.375 V and 85 C
+XRCN vcc coln gnd rppd w=8u l=3.9u ; mirror of XRCP
 
 * HG feedback
-XRF1P coln inp gnd rppd w=2u l=3u ; 424 ohm, about 16.3 dB at tt and 14.5 dB at slow_hot
-XRF1N colp inn gnd rppd w=2u l=3u ; mirror of XRF1P
+XRF1P coln inp gnd rppd w=2u l=3.3u ; 461 ohm, about 16.7 dB at tt and 14.3 dB at the weakest crossing
+XRF1N colp inn gnd rppd w=2u l=3.3u ; mirror of XRF1P
 
 * LG legs, split around the switch so its capacitance sits behind resistance
-XRF2AP coln lgp1 gnd rppd w=5u l=0.5u ; 40 ohm, with the switch sets LG near 8 dB at tt
+XRF2AP coln lgp1 gnd rppd w=6u l=0.5u ; 33 ohm, with the switch centres LG between its extreme crossings
 XMSP   lgp1 gate lgp2 vcc sg13_hv_pmos w=80u l=0.4u ng=16 ; about 135 ohm on, 27 fF an end off
-XRF2BP lgp2 inp gnd rppd w=5u l=0.5u ; same as XRF2AP
-XRF2AN colp lgn1 gnd rppd w=5u l=0.5u ; mirror of XRF2AP
+XRF2BP lgp2 inp gnd rppd w=6u l=0.5u ; same as XRF2AP
+XRF2AN colp lgn1 gnd rppd w=6u l=0.5u ; mirror of XRF2AP
 XMSN   lgn1 gate lgn2 vcc sg13_hv_pmos w=80u l=0.4u ng=16 ; mirror of XMSP
-XRF2BN lgn2 inn gnd rppd w=5u l=0.5u ; mirror of XRF2AP
+XRF2BN lgn2 inn gnd rppd w=6u l=0.5u ; mirror of XRF2AP
 
 * collector clamps
 * Tie the clamp bases to VCC, since no higher level exists. With the follower supply near
@@ -123,9 +123,4 @@ XMB2P gate hgb vcc vcc sg13_hv_pmos w=1u l=1.6u ; about 25 uA, a rise near 28 ns
 XMB2N gate hgb gnd gnd sg13_hv_nmos w=1u l=5u ; about 33 uA, a fall near 27 ns on 0.6 pF at tt
 XCG   gate gnd cap_cmim w=10u l=10u ; 150 fF, sets the edge with the slow inverter
 
-* estimated wire loads
-CWCP colp gnd 10f
-CWCN coln gnd 10f
-CWIP inp gnd 10f
-CWIN inn gnd 10f
 .ends komra_core

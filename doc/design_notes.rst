@@ -113,3 +113,79 @@ ngspice measures printed helper values as figures
 ``meas`` prints each result as ``name = value``, so intermediate values reached signoff as
 figures. The decks now write their vectors with ``wrdata`` and the post scripts in ``komra/``
 print only the figures that rows name.
+
+Crossings
+---------
+
+The entries below come from ``signoff sim`` runs of the ac, cmloop, pulse and noise benches on
+the schematic, with 10 fF wire loads, at the crossings that they name. A crossing is written
+as MOS, HBT, rppd and MIM corner, supply and temperature. Two of them bound the LG gain.
+
+=========  ====================================================
+Name       Crossing
+=========  ====================================================
+LG low     ff, wcs, bcs, wcs, 2.375 V, 85 C
+LG high    ss, bcs, wcs, bcs, 2.625 V, -20 C
+HG low     ss, wcs, bcs, wcs, 2.375 V, 85 C
+CM margin  ff, bcs, wcs, bcs, 2.625 V, -20 C
+=========  ====================================================
+
+HG gain was 13.94 dB at the HG low crossing
+-------------------------------------------
+
+At 2.375 V and 85 C the pair has only 0.375 V of collector headroom, and with the bcs rppd
+sheet its current and gm fall further. The collector loads went from 213 to 171 ohm, so that
+the common-mode loop raises the pair current from 2.35 to 2.9 mA a side for the same headroom.
+
+===========================  ==============  ==============
+Figure                       213 ohm loads   171 ohm loads
+===========================  ==============  ==============
+HG gain, HG low crossing     13.94 dB        14.12 dB
+HG gain, slow_hot            14.52 dB        14.80 dB
+HG bandwidth, slow_hot       10.31 GHz       11.58 GHz
+NF at 5 GHz, slow_hot        4.12 dB         3.85 dB
+Supply power, fast_cold      not run         45.9 mW
+===========================  ==============  ==============
+
+Loads of 152 ohm gave 14.89 dB and 12.34 GHz at slow_hot, but the HG operating point of the ac
+bench failed at the HG low crossing, so 171 ohm was kept. Larger peaking capacitors raised HG
+gain and bandwidth (120 fF gave 14.95 dB and 11.85 GHz at slow_hot) but took LG S11 at
+fast_cold from -7.71 to -7.37 dB, and 150 fF to -6.97 dB, past its limit. The 100 fF
+capacitors stay.
+
+LG gain left its window at the crossings
+----------------------------------------
+
+The loop gain of the half circuit follows gm times Rc, which the common-mode loop ties to
+(VCC - VCMI)/VT, so the LG gain spans more than its 3 dB window over the crossings. Three cures
+were tried.
+
+1. The rescaled core above left the spread as it was: LG gain was 6.02 dB at the LG low
+   crossing and 10.17 dB at the LG high crossing, against 5.51 and 10.01 dB before.
+2. The switch gate was pulled in LG to a fixed level instead of to ground, through an ideal
+   source as a probe. A level moves both ends together: 0.3, 0.6 and 0.9 V gave 6.76, 7.83
+   and 9.46 dB at the LG low crossing and 11.04, 12.64 and 15.68 dB at the LG high crossing.
+   With the fixed resistors of the LG leg cut from 40 to 20 ohm, the same probe gave
+   8.63 dB at the LG high crossing with the gate at 0 V and 7.43 dB at the LG low crossing
+   with 0.7 V. The window holds only if the level tracks the corner over about 0.7 V.
+3. The level was made to track: an sg13_hv NMOS follower of VCMI fed a 16 kohm rppd that
+   carried a quarter of the steering current down to the level node, sunk by an npn13G2 of
+   komra_bias. The steering current follows (VCC - VCMI)/Rc, so the level falls as the
+   headroom grows. The follower's source sat near 0.9 V, the level had to fall 0.6 V or more
+   below it, and the sink saturated near 0.2 V at every crossing: LG gain was 4.94 dB at the
+   LG low crossing and 9.39 dB at the LG high crossing. Between the sink's floor and the
+   follower's source the level has less span than it needs, and a wider switch that reached
+   the LG high crossing from that floor would add its off capacitance to every collector and
+   base in HG.
+
+The rescaled core was kept, with the fixed LG resistors cut from 40 to 33 ohm so that the two
+ends miss by about the same: 5.52 dB at the LG low crossing and 9.71 dB at the LG high
+crossing, and 7.08 to 7.93 dB over the four CI corners. The crossings that still miss stand in
+``signoff/pending`` with their figures from ``make crossings``.
+
+CM phase margin was 59.8 degrees at the CM margin crossing
+----------------------------------------------------------
+
+The common-mode loop's plant gain follows the collector headroom, which is largest at 2.625 V.
+The compensation capacitor grew from 3 to 3.7 pF. With the rescaled core the margin at this
+crossing went from 61.3 to 65.7 degrees, and the loop gain stays at 33.8 dB or more.

@@ -32,8 +32,13 @@ def loop_figures(freq, loop_gain_complex):
     magnitude_db = 20 * np.log10(abs(loop))
     above = magnitude_db >= 0
     crossings = np.flatnonzero(above[:-1] != above[1:])
+    if crossings.size == 0 and above[0]:
+        raise ValueError("loop gain does not fall to unity in the data")
+
+    # Give a loop that is below unity everywhere its gain, and no margin, since it regulates
+    # nothing and its phase margin is undefined
     if crossings.size == 0:
-        raise ValueError("loop gain does not cross unity in the data")
+        return {"loop_gain_db": float(magnitude_db[0]), "pm_deg": -math.inf}
 
     # Take the least margin, in case the gain crosses unity more than once
     margins = []

@@ -4,7 +4,7 @@ import os
 import pathlib
 
 from komra import ac
-from komra.sparam import read_wrdata
+from komra.wrdata import read_wrdata
 
 GAIN_HZ = 5e9
 MATCH_HZ = (1e9, 10e9)

@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 
 from komra.loop import double_injection, loop_figures
-from komra.sparam import read_wrdata
+from komra.wrdata import read_wrdata
 
 
 def range_loop(folder, name, loop="cmloop"):

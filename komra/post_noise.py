@@ -5,7 +5,7 @@ import os
 import pathlib
 
 from komra.noise import noise_figure_db, noise_shares, read_noise_parts
-from komra.sparam import read_wrdata
+from komra.wrdata import read_wrdata
 
 SOURCE_OHM = 100.0
 GROUPS = {

@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 
 from komra.offset import input_offset
-from komra.sparam import read_wrdata
+from komra.wrdata import read_wrdata
 
 
 def range_offset(folder, name):

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from komra.sparam import read_wrdata
+from komra.wrdata import read_wrdata
 
 NPN_MODEL = re.compile(r"(^|:)npn13g2_nx_vbic$")
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(.*)$")

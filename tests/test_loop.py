@@ -58,9 +58,15 @@ def test_phase_just_inside_and_outside_window():
     assert outside["loop_gain_db"] == -math.inf
 
 
-def test_no_unity_crossing():
+def test_gain_above_unity_over_the_whole_sweep():
     with pytest.raises(ValueError):
         loop_figures(FREQ, poles(1e9, 10))
+
+
+def test_gain_below_unity_over_the_whole_sweep():
+    figures = loop_figures(FREQ, poles(0.05, 10))
+    assert figures["loop_gain_db"] == pytest.approx(-26.02, abs=0.01)
+    assert figures["pm_deg"] == -math.inf
 
 
 @pytest.mark.parametrize(

@@ -5,7 +5,8 @@ import re
 from conftest import ROOT, npn_terminals
 
 GUESSES = (("benches/nodeset.sp", "xdut."), ("benches/cmloop.sp", ""))
-NETS = {"colp", "coln", "tail", "steer", "steerb", "xout.vfc", "inp", "inn", "outp", "outn", "iref"}
+NETS = {"colp", "coln", "tail", "steer", "steerb", "xout.vfc", "inp", "inn", "outp", "outn", "iref", "otatail",
+        "xcmfb.cm", "xcmfb.d1", "xcmfb.out"}
 
 
 def deck_nets(path, pattern, prefix):

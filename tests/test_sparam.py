@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 import skrf
 
-from komra.sparam import k_min, least_k, mixed_mode, read_sparameters, read_wrdata, rollett_k
+from komra.sparam import k_min, least_k, mixed_mode, read_sparameters, rollett_k
 
 GM = 0.2
 PORT_OHM = 50.0
@@ -167,40 +167,3 @@ def test_read_sparameters_round_trip(tmp_path):
     again = read_sparameters(tmp_path / "sp.txt")
     assert np.allclose(again.s, network.s, rtol=1e-10)
     assert np.allclose(again.f, network.f)
-
-
-def test_read_wrdata_real_and_complex(tmp_path):
-    path = tmp_path / "mixed.txt"
-    path.write_text(" frequency v(a) v(a) mag(v(b))\n 1e6 1 -2 3\n 2e6 4 5 6\n")
-    scale, vectors = read_wrdata(path, ["v(a)", "mag(v(b))"])
-    assert np.allclose(scale, [1e6, 2e6])
-    assert np.allclose(vectors["v(a)"], [1 - 2j, 4 + 5j])
-    assert np.allclose(vectors["mag(v(b))"], [3, 6])
-    assert np.isrealobj(vectors["mag(v(b))"])
-
-
-@pytest.mark.parametrize(
-    "text",
-    [
-        "",
-        " frequency v(a) v(a)\n",
-        " frequency v(a) v(a)\n 1e6 1\n",
-        " frequency v(a) v(a)\n 1e6 1 0 7\n",
-        " frequency v(a) v(a)\n 1e6 1 x\n",
-        " frequency v(a) v(a)\n 1e6 1 nan\n",
-        " frequency v(b) v(b)\n 1e6 1 0\n",
-        " frequency v(a) v(a) v(b)\n 1e6 1 0 2\n",
-        " 1e6 1 0\n 2e6 1 0\n",
-    ],
-    ids=["empty", "no-data", "short-row", "long-row", "text-field", "nan", "wrong-name", "extra-vector", "no-header"],
-)
-def test_read_wrdata_garbled(tmp_path, text):
-    path = tmp_path / "bad.txt"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        read_wrdata(path, ["v(a)"])
-
-
-def test_read_wrdata_missing_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        read_wrdata(tmp_path / "none.txt", ["v(a)"])
