@@ -30,13 +30,14 @@ VBHGX s5 0 sin(0 -0.894 1g 2315n)
 VTICK tick 0 pulse(0 1 2299.99n 1p 1p 1p 4p 60)
 RTICK tick 0 1k
 
-* time points every 10 ps through each burst
-* Gear integration alone stops with a timestep too small at slow_hot when the HG burst cuts
-* pair devices off against the clamps, and a short maximum step over the whole run takes
-* eight minutes, so these sources hold the step short only where the bursts are.
-VTICKL tickl 0 pulse(0 1 1209n 1p 1p 1p 10p 700)
+* time points every 5 ps through each burst
+* Gear integration alone stops with a timestep too small when the HG burst cuts pair devices
+* off against the clamps, and a short maximum step over the whole run takes eight minutes, so
+* these sources hold the step short only where the bursts are. A 10 ps tick still stopped at
+* tt with the drawn core.
+VTICKL tickl 0 pulse(0 1 1209n 1p 1p 1p 5p 1400)
 RTICKL tickl 0 1k
-VTICKH tickh 0 pulse(0 1 2309n 1p 1p 1p 10p 700)
+VTICKH tickh 0 pulse(0 1 2309n 1p 1p 1p 5p 1400)
 RTICKH tickh 0 1k
 
 * loads

@@ -23,11 +23,14 @@ capacitor now bridges the emitters of each instance pair, so that the degenerati
 at high frequency. HG bandwidth at tt rose to 13.9 GHz. The record of the switch width against
 HG bandwidth and LG gain is in ``doc/records/switch_sweep.txt`` (``make switch-sweep``).
 
-Collector loads exceeded the rppd current density
--------------------------------------------------
+Collector loads were sized for a wrong current rating
+-----------------------------------------------------
 
-The 4 um wide collector loads carried 0.59 mA/um, about twice the kit's 0.3 mA/um for rppd.
-They are 8 um wide now, and the mirror emitter resistors that carry 0.8 mA are 3 um wide.
+The collector loads were widened from 4 to 8 um for a rating of 0.3 mA/um. That figure is the
+kit's rating of one rppd contact, not of a micrometre of width. The rppd cell of the kit rates
+1.2 mA per micrometre of width, so the 4 um loads would have carried their 2.35 mA. The loads
+stay 8 um wide and now carry 3.7 mA at tt, and the 3 um mirror emitter resistors carry up to
+1.23 mA at tt, each under half of its rating.
 
 Common-mode loop had 39 degrees of phase margin
 -----------------------------------------------
@@ -117,51 +120,68 @@ print only the figures that rows name.
 Crossings
 ---------
 
-The entries below come from ``signoff sim`` runs of the ac, cmloop, pulse and noise benches on
-the schematic, with 10 fF wire loads, at the crossings that they name. A crossing is written
-as MOS, HBT, rppd and MIM corner, supply and temperature. Two of them bound the LG gain.
+The entries below come from ``signoff sim`` runs of the ac, cmloop, pulse and noise benches at
+the crossings that they name, on the schematic with 10 fF wire loads unless they name the
+drawn core. A crossing is written as MOS, HBT, rppd and MIM corner, supply and temperature.
+The whole record of the final circuit is ``doc/records/crossings.txt`` (``make crossings``).
 
-=========  ====================================================
-Name       Crossing
-=========  ====================================================
-LG low     ff, wcs, bcs, wcs, 2.375 V, 85 C
-LG high    ss, bcs, wcs, bcs, 2.625 V, -20 C
-HG low     ss, wcs, bcs, wcs, 2.375 V, 85 C
-CM margin  ff, bcs, wcs, bcs, 2.625 V, -20 C
-=========  ====================================================
+=========  ====================================================  ===============
+Name       Crossing                                              In the record
+=========  ====================================================  ===============
+LG low     ff, wcs, bcs, wcs, 2.375 V, 85 C                      ff_wbw_lv_hot
+LG high    ss, bcs, wcs, bcs, 2.625 V, -20 C                     ss_bwb_hv_cold
+HG low     ss, wcs, bcs, wcs, 2.375 V, 85 C                      ss_wbw_lv_hot
+CM margin  ff, bcs, wcs, bcs, 2.625 V, -20 C                     ff_bwb_hv_cold
+=========  ====================================================  ===============
 
-HG gain was 13.94 dB at the HG low crossing
--------------------------------------------
+HG gain and bandwidth were short at 2.375 V and 85 C
+----------------------------------------------------
 
 At 2.375 V and 85 C the pair has only 0.375 V of collector headroom, and with the bcs rppd
-sheet its current and gm fall further. The collector loads went from 213 to 171 ohm, so that
-the common-mode loop raises the pair current from 2.35 to 2.9 mA a side for the same headroom.
+sheet its feedback resistor is low as well. HG gain was 13.94 dB at the HG low crossing, and the
+HG bandwidth at slow_hot left no reserve for the drawn core. The collector loads were cut in
+steps, so that the common-mode loop raises the pair current for the same headroom, and the HG
+feedback resistor was lengthened with the bandwidth so won.
 
-===========================  ==============  ==============
-Figure                       213 ohm loads   171 ohm loads
-===========================  ==============  ==============
-HG gain, HG low crossing     13.94 dB        14.12 dB
-HG gain, slow_hot            14.52 dB        14.80 dB
-HG bandwidth, slow_hot       10.31 GHz       11.58 GHz
-NF at 5 GHz, slow_hot        4.12 dB         3.85 dB
-Supply power, fast_cold      not run         45.9 mW
-===========================  ==============  ==============
+==============================  ==========  ==========  ==========  ==========
+Loads and HG feedback (ohm)     213, 424    171, 424    152, 424    135, 461
+==============================  ==========  ==========  ==========  ==========
+HG gain, HG low crossing        13.94 dB    14.12 dB    14.15 dB    14.55 dB
+HG gain, slow_hot               14.52 dB    14.80 dB    14.89 dB    15.30 dB
+HG bandwidth, slow_hot          10.31 GHz   11.61 GHz   12.36 GHz   12.54 GHz
+LG S11, fast_cold               -8.16 dB    -7.71 dB    -7.57 dB    -7.58 dB
+HG bandwidth, drawn core        not drawn   10.09 GHz   10.85 GHz   11.09 GHz
+HG gain, drawn core, HG low     not drawn   not run     13.97 dB    14.37 dB
+==============================  ==========  ==========  ==========  ==========
 
-Loads of 152 ohm gave 14.89 dB and 12.34 GHz at slow_hot, but the HG operating point of the ac
-bench failed at the HG low crossing, so 171 ohm was kept. Larger peaking capacitors raised HG
-gain and bandwidth (120 fF gave 14.95 dB and 11.85 GHz at slow_hot) but took LG S11 at
-fast_cold from -7.71 to -7.37 dB, and 150 fF to -6.97 dB, past its limit. The 100 fF
-capacitors stay.
+The first column is the first circuit, with 40 ohm fixed LG resistors, and the others have
+33 ohm. The drawn-core rows come from ``signoff run signoff/komra_core.toml`` and from the ac
+bench on the extracted core. The 135 ohm loads and 461 ohm feedback were kept. They carry
+3.7 mA a side at tt, and the supply power at tt rose from 34.4 to 41.4 mW (pulse bench, drawn
+core).
+
+Larger peaking capacitors raised HG gain and bandwidth (120 fF gave 14.95 dB and 11.85 GHz at
+slow_hot with 171 ohm loads) but took LG S11 at fast_cold from -7.71 to -7.37 dB, and 150 fF to
+-6.97 dB, past its limit. The 100 fF capacitors stay.
+
+Operating point failed with lower loads
+---------------------------------------
+
+With 152 ohm loads the HG operating point of the ac bench failed at the HG low crossing, and
+one of the 30 offset samples at slow_hot failed in both ranges, with the kit's self-heating
+VBIC stalled as before. The OTA nodes of komra_cmfb had no guess and started Newton far from
+their levels. ``benches/nodeset.sp`` now sets them as well, and both runs converge.
 
 LG gain left its window at the crossings
 ----------------------------------------
 
 The loop gain of the half circuit follows gm times Rc, which the common-mode loop ties to
-(VCC - VCMI)/VT, so the LG gain spans more than its 3 dB window over the crossings. Three cures
+(VCC - VCMI)/VT, so the LG gain spans more than its 3 dB window over the crossings. Four cures
 were tried.
 
-1. The rescaled core above left the spread as it was: LG gain was 6.02 dB at the LG low
-   crossing and 10.17 dB at the LG high crossing, against 5.51 and 10.01 dB before.
+1. The rescaled core above left the spread as it was. With 171 ohm loads, LG gain was
+   6.02 dB at the LG low crossing and 10.17 dB at the LG high crossing, against 5.51 and
+   10.01 dB before.
 2. The switch gate was pulled in LG to a fixed level instead of to ground, through an ideal
    source as a probe. A level moves both ends together: 0.3, 0.6 and 0.9 V gave 6.76, 7.83
    and 9.46 dB at the LG low crossing and 11.04, 12.64 and 15.68 dB at the LG high crossing.
@@ -174,18 +194,61 @@ were tried.
    headroom grows. The follower's source sat near 0.9 V, the level had to fall 0.6 V or more
    below it, and the sink saturated near 0.2 V at every crossing: LG gain was 4.94 dB at the
    LG low crossing and 9.39 dB at the LG high crossing. Between the sink's floor and the
-   follower's source the level has less span than it needs, and a wider switch that reached
-   the LG high crossing from that floor would add its off capacitance to every collector and
-   base in HG.
+   follower's source the level has less span than it needs.
+4. A replica servo set the level: a PMOS of an eighth of the switch's width, with its L and
+   body, carried a current of which about 70 percent followed the steering current and the
+   rest IREF, and a two-stage sg13_hv amplifier held its drain-source voltage at VT ln 8,
+   taken from npn13G2 level shifts of one and eight instances. A pure copy of the steering
+   current made Ron follow 1/gm, which follows Rc and so adds the rppd corner to the LG gain.
+   With 171 ohm loads and 12 ohm fixed LG resistors the servo held LG gain between 6.74 and
+   8.76 dB at ten corners and crossings, with its own loop at 33 dB or more and 78 degrees or
+   more where it was not saturated. It saturated at ss, bcs, bcs, bcs, 2.625 V and -20 C,
+   where the switch reached its lowest Ron. LG S11 was -7.45 dB at fast_cold. With the
+   135 ohm loads an earlier version of the servo gave LG S11 of -6.37 dB at fast_cold, and a
+   fifth less of its steered current gave 7.38 to 9.18 dB of LG gain with S11 of -7.34 dB, so the flat gain and
+   the match of the high-loop-gain corners pull against each other. The servo adds about 30
+   devices and 3,300 um2 of capacitors to the drawn core.
 
-The rescaled core was kept, with the fixed LG resistors cut from 40 to 33 ohm so that the two
-ends miss by about the same: 5.52 dB at the LG low crossing and 9.71 dB at the LG high
-crossing, and 7.08 to 7.93 dB over the four CI corners. The crossings that still miss stand in
-``signoff/pending`` with their figures from ``make crossings``.
+The rescaled core is kept with a fixed LG leg, with 33 ohm fixed resistors. LG gain ranges
+from 5.94 dB at ff_wbb_lv_hot to 10.03 dB at ss_bww_hv_cold over the crossings on the drawn blocks, and the crossings that
+miss stand in ``signoff/pending``. The replica servo of attempt 4 is the candidate for them,
+once its match at the high-loop-gain corners is solved.
 
 CM phase margin was 59.8 degrees at the CM margin crossing
 ----------------------------------------------------------
 
 The common-mode loop's plant gain follows the collector headroom, which is largest at 2.625 V.
-The compensation capacitor grew from 3 to 3.7 pF. With the rescaled core the margin at this
-crossing went from 61.3 to 65.7 degrees, and the loop gain stays at 33.8 dB or more.
+The compensation capacitor grew from 3 to 3.7 pF. The margin at this crossing went from 61.3 to
+65.7 degrees with 171 ohm loads, and is 66.1 degrees or more over every crossing on the drawn blocks.
+
+Drawn core cost HG bandwidth
+----------------------------
+
+The first floorplan ran the two collector trunks side by side. Their coupling of 37.7 fF
+counts twice for a differential signal, and the extracted core gave 8.82 GHz of HG bandwidth at
+slow_hot with 171 ohm loads, against 11.61 GHz on the schematic. Runs with parts of the
+extracted netlist removed showed that same-side collector-to-base coupling costs about
+0.14 GHz per fF, collector capacitance to ground about 0.04 GHz per fF, and coupling of a
+collector to the other side's base gains about 0.045 GHz per fF, since it cancels part of the
+collector-base capacitance. Each collector trunk now runs beside the other side's base trunk,
+the capacitors sit off the collector buses, and each row's crossing buses pass the axis once.
+The collector nets carry 42 fF in all and the bases 44 fF, and the drawn core gave 10.09 GHz
+with 171 ohm loads, which led to the lower loads above.
+
+Wires sized for current cost HG bandwidth
+-----------------------------------------
+
+The wires of the drawn blocks were sized for capacitance. A version of both scripts with every
+wire widened to 1 mA per um of metal width (2 mA per um on TopMetal1) and one via for each
+0.3 mA, assumed ratings since the kit gives its own only in its process specification, raised
+each collector net from 42 to 62 fF and took the HG bandwidth of the drawn core at slow_hot
+from 11.09 to 10.22 GHz. It was not adopted, and the current rating of the wiring stands in
+``signoff/pending``.
+
+Pulse bench stopped in the HG burst on the drawn core
+-----------------------------------------------------
+
+With the drawn blocks and 135 ohm loads, the pulse bench stopped with "timestep too small" at
+tt inside the HG burst, where the burst cuts pair devices off. The breakpoint sources through
+both bursts now tick every 5 instead of every 10 ps, and the bench passes at the four CI
+corners.

@@ -231,8 +231,8 @@ def write_record(path, command, corners, results, benches):
         "",
         "## Netlists",
         "",
-        "signoff names the netlists of each run. Schematics carry estimated wire loads, and a drawn block",
-        "that is not named as a schematic is its extracted layout.",
+        "signoff names the netlists of each run. The schematics of komra_output and komra_cmfb carry",
+        "estimated wire loads, and a drawn block that is not named as a schematic is its extracted layout.",
         "",
     ]
     reported = [result["netlist"] or "not reported" for result in results if not result["failure"]]

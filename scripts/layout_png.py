@@ -1,4 +1,4 @@
-"""Layout pictures for the documents."""
+# Layout pictures for the documents
 import glob
 import os
 import sys

@@ -1,4 +1,4 @@
-"""KLayout LVS of the drawn blocks with the kit's deck."""
+# KLayout LVS of the drawn blocks
 import argparse
 import os
 import re
