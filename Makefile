@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all tt test unit signoff clean layout lvs-klayout layout-png crossings offset-300 bad-inputs switch-sweep offset-groups
+.PHONY: all tt test unit signoff clean layout lvs-klayout layout-png crossings offset-300 bad-inputs switch-sweep offset-groups wire-current wire-check
 
 # Run the whole circuit at the typical corner and print the results
 # Keep the whole output of each run in a log first, because a pipe into head would hide the
@@ -23,7 +23,7 @@ tt:
 	done
 
 # Known-answer tests, then every sign-off configuration
-test: unit signoff
+test: unit wire-check signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
@@ -73,3 +73,11 @@ switch-sweep:
 
 offset-groups:
 	$(PYTHON) scripts/offset_groups.py
+
+# DC current of every wire and cut of the drawn blocks against the kit's ratings
+wire-current: layout
+	OMP_NUM_THREADS=1 $(PYTHON) scripts/wire_current.py
+
+# Hold the wiring to its ratings in the test command, with the record kept in the build folder
+wire-check: layout
+	OMP_NUM_THREADS=1 $(PYTHON) scripts/wire_current.py --record build/wire_current.txt

@@ -80,7 +80,7 @@ in low gain. With 8 followers a side, the LG sigma was 2.27 mV at slow_hot. Thes
 run on the schematic at slow_hot.
 
 ============================  ===============  ================  ======================
-Pair and followers per side   offset_lg sigma  bw_hg at         Result
+Pair and followers per side   offset_lg sigma  bw_hg at          Result
                               at slow_hot      slow_hot
 ============================  ===============  ================  ======================
 16 and 8                      2.27 mV          10.67 GHz         offset missed
@@ -235,15 +235,25 @@ the capacitors sit off the collector buses, and each row's crossing buses pass t
 The collector nets carry 42 fF in all and the bases 44 fF, and the drawn core gave 10.09 GHz
 with 171 ohm loads, which led to the lower loads above.
 
-Wires sized for current cost HG bandwidth
------------------------------------------
+Wires sized for capacitance exceeded their current ratings
+------------------------------------------------------------
 
-The wires of the drawn blocks were sized for capacitance. A version of both scripts with every
-wire widened to 1 mA per um of metal width (2 mA per um on TopMetal1) and one via for each
-0.3 mA, assumed ratings since the kit gives its own only in its process specification, raised
-each collector net from 42 to 62 fF and took the HG bandwidth of the drawn core at slow_hot
-from 11.09 to 10.22 GHz. It was not adopted, and the current rating of the wiring stands in
-``signoff/pending``.
+The wires of the drawn blocks were first sized for capacitance. A version with every wire widened
+to assumed ratings of 1 mA per um and one via for each 0.3 mA raised each collector net from 42 to
+62 fF and took the HG bandwidth of the drawn core at slow_hot from 11.09 to 10.22 GHz, so it was not
+adopted. ``make wire-current`` then judged the wiring against the kit's own ratings (SG13G2 Process
+Specification, section 2.15) at every corner. At fast_cold, 86 pieces and cut groups were over
+their rating. The worst were the two Via3 cuts from each collector line to its trunk, at 2.38 mA a
+cut against 0.4 mA, and the 0.6 um Metal4 collector trunk, at 4.75 mA against 1.2 mA. The tail
+spine, the supply bus and the ground line of the bias were also over.
+
+The loads now land on 19 cuts along their terminal, each collector runs on a Metal5 line over its
+Metal3 line and down a Metal5 trunk over the Metal4 trunk, tapered from 0.6 to 2.5 um so that each
+row adds width only for the current that it adds. The tail spine and the supply bus are 5 um wide,
+and the ground line of the bias 7.8 um. A first version without the taper cost 0.73 GHz. The
+tapered version holds every piece within its rating at every corner, the worst at 0.97 of its
+rating, and takes the HG bandwidth of the extracted core at slow_hot from 11.09 to 10.65 GHz
+(``signoff run signoff/komra_core.toml``).
 
 Pulse bench stopped in the HG burst on the drawn core
 -----------------------------------------------------

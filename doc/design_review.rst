@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before the circuit was designed, and a second review added two cases.
+The plan was reviewed before the circuit was designed, and a second review added two cases
+(C1 and C2). A review of the first circuit at the crossings of the corners added R11 to R26.
 This table keeps each failing case, its severity, the fix or the reason for none, and the test
-or run that covers it. Runs marked as pending are listed in ``signoff/pending`` and come with
-the corner work. Figures are from the schematic, in the whole ``signoff run`` of the README's
-results table, unless a record in ``doc/records/`` is named.
+or run that covers it. Figures come from the whole ``signoff run`` of the README's results
+table, with komra_core and komra_bias extracted, unless a record in ``doc/records/`` is named.
+What is still missed stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,33 +22,34 @@ results table, unless a record in ``doc/records/`` is named.
        because the loop ties Ic times Rc to VCC less VCMI.
      - serious
      - CI corners move passives, HBTs and MOS together. Degeneration near 1/gm, LG centred near
-       7.5 dB (7.0 to 8.4 dB over the CI corners).
-     - gain_lg row at every corner. The crossings run is pending.
+       7.5 dB (7.25 to 8.26 dB over the five corners).
+     - gain_lg row at every corner, and ``make crossings`` (R11).
    * - R2
      - HG gain falls to 13 dB at a slow corner once the npn13G2's own emitter and base
        resistances are counted.
      - serious
-     - HG set to 16.3 dB at tt, and 14.5 dB at slow_hot.
+     - HG set to 16.5 dB at tt. It is 15.0 dB at slow_hot and 14.4 dB at slow_hot_low_rppd.
      - gain_hg row at every corner.
    * - R3
      - A switch sized for low Ron loads the collector with about 110 fF and takes HG bandwidth
        at slow_cold to 5.8 GHz.
      - serious
-     - Switch of 80 um with 40 ohm on each side, its Ron part of the LG leg. Emitter peaking
-       recovers HG bandwidth.
+     - Switch of 80 um with 33 ohm on each side, its Ron part of the LG leg. Emitter peaking
+       recovers HG bandwidth, 11.08 GHz at slow_hot on the extracted core.
      - bw_hg row at every corner, and the recorded sweep ``doc/records/switch_sweep.txt``.
    * - R4
      - NF at 5 GHz reaches 4.8 dB at slow_hot.
      - serious
-     - 16 pair instances a side, degeneration of 6 ohm a side. NF is 4.1 dB at slow_hot.
+     - 16 pair instances a side, degeneration of 6 ohm a side. NF is 3.61 dB at
+       slow_hot_low_rppd.
      - nf_hg row, and the noise bench prints each device group's share.
    * - R5
      - Offset sigma comes to about 2 mV with 12 pair and 4 follower instances.
      - serious
      - 16 pair instances and 12 followers a side.
      - offset_hg row (30 samples at tt and slow_hot), and the follower-only run in
-       ``doc/records/offset_groups.txt`` (0.44 mV in HG and 0.88 mV in LG at slow_hot). The
-       2000-draw yield of the model is pending.
+       ``doc/records/offset_groups.txt`` (0.44 mV in HG and 0.88 mV in LG at slow_hot), and
+       ``make offset-300`` (R26). The 2000-draw yield of the model is not built yet.
    * - R6
      - An overload switches the tail into one side and puts 1.75 V across its follower at
        fast_cold.
@@ -61,25 +63,29 @@ results table, unless a record in ``doc/records/`` is named.
      - serious
      - The loop gain counts only with negative feedback, and the margin is read from the
        unwrapped phase. The start-up figure is the run length if the band is never entered.
-     - cm_loop_gain, cm_phase_margin and startup rows. The planted fault that swaps the OTA
-       inputs is pending.
+     - cm_loop_gain, cm_phase_margin and startup rows. The planted fault
+       ``tests/faults/cmfb_inputs_swapped.patch`` takes cm_loop_gain to -28.6 dB, and
+       ``signoff run`` counts it caught.
    * - R8
      - Vce is higher at a crossing (slow HBT, low rppd sheet, 2.625 V, -20 C) than at
        fast_cold, and start-up was not checked for Vce.
      - serious
-     - The startup bench prints its largest Vce (1.0 V or less in every run so far).
-     - startup bench. The crossings run is pending.
+     - The startup bench prints its largest Vce. The late sequence, with VCMI and IREF absent,
+       puts up to 1.97 V across the input pair at zero current, which ``signoff/pending``
+       lists.
+     - startup bench, and the pulse bench in ``make crossings``.
    * - R9
      - A fast edge on the switch gate kicks the collector common mode and raises a follower Vce
        to 1.55 V.
      - minor
-     - Gate edge of about 28 ns at tt and 18.6 ns at fast_cold.
+     - Gate edge of 23.9 ns at tt and 15.5 ns at fast_cold.
      - gate_edge row and vce_max row, from the pulse bench with both range changes.
    * - R10
      - A 50 mV shift of VCMI costs about 0.6 dB of LG gain.
      - minor
-     - None in the circuit. VCMI stays nominal at the CI corners.
-     - The crossings run, with VCMI at 1.95 and 2.05 V, is pending.
+     - None in the circuit. Every row of the ac and cmloop benches holds at VCMI 1.95 and
+       2.05 V at the four corners of the specification, which sets the VCMI window.
+     - ``make crossings``, with VCMI at 1.95 and 2.05 V.
    * - C1
      - A clamp must sit above VCC to hold a collector 0.2 V below VCMI. With its base at VCC
        and the followers fed from VCC less 0.19 V, an overload still puts 1.59 to 1.71 V across
@@ -87,12 +93,120 @@ results table, unless a record in ``doc/records/`` is named.
      - serious
      - The followers take their collectors from a node held near VCMI plus 0.14 V by an
        sg13_hv PMOS flipped follower, and komra_output has a vcmi port. The clamps stay, with
-       their bases at VCC. The largest Vce is 1.34 V at fast_cold and 1.42 V at slow_hot.
+       their bases at VCC. The largest Vce is 1.41 V at fast_cold and 1.44 V at slow_cold.
      - vce_max row, and the supply_loop_gain and supply_phase_margin rows for the new loop.
    * - C2
      - Offset is judged in HG only, but LG refers the follower mismatch to the input at twice
        the HG value and can exceed 2 mV.
      - serious
      - The offset bench runs in both ranges, and the followers grew from 8 to 12 a side. LG
-       sigma is 1.96 mV at slow_hot, with 8 followers it was 2.27 mV.
+       sigma is 1.79 mV at slow_hot, and with 8 followers it was 2.27 mV.
      - offset_lg row of the project (2 mV, 30 samples at tt and slow_hot).
+   * - R11
+     - LG gain leaves its window at the crossings, from 5.51 dB where ff MOS meets 2.375 V and
+       85 C to 10.01 dB where ss MOS meets 2.625 V and -20 C. The supply moves it by about
+       2.4 dB through VCC less VCMI.
+     - serious
+     - Four cures were tried and are recorded in ``doc/design_notes.rst``. The rescaled core is
+       kept with a fixed LG leg. LG gain spans 5.94 to 10.03 dB over the crossings on the drawn
+       blocks, and the 13 crossings that miss stand in ``signoff/pending``. The replica servo
+       of the fourth cure is the candidate for them.
+     - ``make crossings`` (``doc/records/crossings.txt``), and the gain_lg row at every corner.
+   * - R12
+     - HG gain is 13.94 dB where ss MOS and bcs rppd meet 2.375 V and 85 C.
+     - serious
+     - Loads of 135 ohm and HG feedback of 461 ohm, so that the pair carries more current for
+       the same headroom. The least HG gain over the crossings on the drawn blocks is
+       14.23 dB at ss_wbb_lv_hot. The 14.5 dB budget is missed at some crossings with the row
+       still met.
+     - ``make crossings``, and the gain_hg row at the fifth corner slow_hot_low_rppd.
+   * - R13
+     - The common-mode loop's phase margin is 59.8 deg where ff MOS meets 2.625 V and -20 C.
+     - minor
+     - Compensation capacitor raised from 3 to 3.7 pF. The least margin over the crossings on
+       the drawn blocks is 66.1 deg.
+     - ``make crossings``, and the cm_phase_margin row on the extracted bias.
+   * - R14
+     - The schematic leaves almost no reserve for a drawn core, in HG bandwidth and in LG
+       offset.
+     - serious
+     - The floorplan runs each collector trunk beside the other side's base trunk (see
+       ``doc/design_notes.rst``). HG bandwidth on the extracted core is 11.09 GHz at slow_hot,
+       which meets the row and misses the 11.5 GHz budget. The offset reserve is R26.
+     - bw_hg row of ``signoff/komra_core.toml`` on the extracted core, and the offset rows.
+   * - R15
+     - The startup bench ramps everything together in 100 ns and cannot tell a slow start
+       from a good one.
+     - minor
+     - The bench adds VCC first with VCMI and IREF 1 us late, and a 10 us ramp of everything,
+       in both ranges.
+     - startup, startup_late and startup_slow rows, and the planted fault that swaps the OTA
+       inputs.
+   * - R16
+     - Nothing shows what VCMI at 0 V or open, IREF open or HG open does to Vce and the
+       supply current.
+     - minor
+     - A short transient for each. Every case recovers. VCMI at 0 V and IREF open put up to
+       1.63 and 1.78 V across one npn13G2, which is not mended and stands in
+       ``signoff/pending``.
+     - ``make bad-inputs`` (``doc/records/bad_inputs.txt``).
+   * - R17
+     - A load rail at VCMI plus Vx drops out at both low-supply corners.
+     - serious
+     - No rail under the loads. The loads stay on VCC.
+     - ``make crossings`` at VCMI 2.05 V, where every row holds.
+   * - R18
+     - Vx = IREF Rx makes gm Rc follow the rppd sheet and adds 0.9 dB to the LG spread.
+     - serious
+     - Not used. The replica servo of the fourth LG cure takes its level from a ratio of
+       npn13G2 instances, VT ln 8.
+     - ``make crossings``.
+   * - R19
+     - With less headroom than VCC less VCMI, HG falls to 12.1 to 13.4 dB at 2.375 V and 85 C.
+     - serious
+     - The loads stay on VCC, and the core was rescaled to lower loads and more pair current
+       (R12).
+     - gain_hg row at the fifth corner, ``make crossings``.
+   * - R20
+     - The startup row fails by construction on a sequence whose IREF and VCMI arrive 1 us
+       late.
+     - serious
+     - The row stays on the 100 ns sequence. startup_late and startup_slow are rows of the
+       project's own, timed from the end of their last ramp.
+     - startup, startup_late and startup_slow rows.
+   * - R21
+     - The common-mode loop's plant gain follows the collector headroom.
+     - minor
+     - No cure lowers the headroom. The least loop gain over the crossings on the drawn blocks
+       is 33.26 dB, at slow_hot with VCMI at 2.05 V.
+     - cm_loop_gain and cm_phase_margin rows, ``make crossings``.
+   * - R22
+     - A reference with a resistor down from VCMI leaves its npn13G2 sink at about 1.8 V of
+       Vce.
+     - minor
+     - The follower supply takes VCMI through an sg13_hv NMOS level shift, so its sinks sit
+       near 1 V.
+     - vce_max row, which counts every npn13G2.
+   * - R23
+     - ABBA rows cannot give the mirror symmetry of the plan.
+     - minor
+     - The pair is a checkerboard, ABAB over BABA, and the mirror about the axis maps side p
+       onto side n.
+     - LVS of ``signoff/komra_core.toml``, ``make lvs-klayout``, and ``doc/layout_komra_core.png``.
+   * - R24
+     - A dummy with c, b and e shorted keeps its substrate pin, which LVS may count.
+     - minor
+     - Neither drawn block has dummy devices.
+     - LVS of both drawn blocks.
+   * - R25
+     - A replica gate level sized at slow_hot saturates at ss, 85 C and bcs rppd.
+     - minor
+     - The replica servo is not adopted. In the fourth LG cure it saturated at ss, bcs, bcs,
+       bcs, 2.625 V and -20 C, which ``doc/design_notes.rst`` records.
+     - ``make crossings``, when a servo is merged.
+   * - R26
+     - The LG offset sigma of 1.96 mV on 30 samples passes on the draw.
+     - serious
+     - A 300-sample run at slow_hot. The upper 95 percent bounds are 1.58 mV in HG and
+       1.86 mV in LG.
+     - offset rows, ``make offset-300`` (``doc/records/offset_300.txt``).

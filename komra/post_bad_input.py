@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 
 from komra.settle import settle_time
-from komra.transient import largest_vce, read_npn_terminals, read_table, window_mean
+from komra.transient import read_npn_terminals, read_table, run_vce, window_mean
 
 # Baseline, bands and recovery time
 BASELINE = 100e-9
@@ -91,10 +91,7 @@ def main():
 
     # Find the largest Vce of any npn13G2 over the whole run
     terminals = read_npn_terminals(folder / "listing.txt")
-    t_nodes, nodes = read_table(folder / "terminals.txt")
-    if t_nodes.shape != t.shape or abs(t_nodes - t).max() > 0:
-        raise ValueError("bad.txt and terminals.txt have different time points")
-    vce, device, when = largest_vce(t_nodes, nodes, terminals)
+    vce, device, when = run_vce(folder / "terminals.txt", t, terminals)
     print(f"largest Vce of {len(terminals)} npn13G2: {vce:.3f} V in {device} at {1e9 * when:.2f} ns")
 
     print(f"vce_max_v = {vce:.4f}")

@@ -4,7 +4,7 @@ import os
 import pathlib
 
 from komra.settle import rise_time
-from komra.transient import largest_vce, mean_power, read_npn_terminals, read_table, step_gain_db, window_mean
+from komra.transient import mean_power, read_npn_terminals, read_table, run_vce, step_gain_db, window_mean
 
 # Event times of benches/pulse.sp
 EDGE = {"hg": 2300e-9, "lg": 1200e-9}
@@ -76,10 +76,7 @@ def main():
 
     # Find the largest Vce of any npn13G2 over the whole run
     terminals = read_npn_terminals(folder / "listing.txt")
-    t_nodes, nodes = read_table(folder / "terminals.txt")
-    if t_nodes.shape != t.shape or abs(t_nodes - t).max() > 0:
-        raise ValueError("pulse.txt and terminals.txt have different time points")
-    vce, device, when = largest_vce(t_nodes, nodes, terminals)
+    vce, device, when = run_vce(folder / "terminals.txt", t, terminals)
     print(f"largest Vce of {len(terminals)} npn13G2: {vce:.3f} V in {device} at {1e9 * when:.2f} ns")
 
     print(f"power_mw = {1e3 * max(power.values()):.4f}")

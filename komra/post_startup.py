@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 
 from komra.settle import settle_time
-from komra.transient import largest_vce, read_npn_terminals, read_table
+from komra.transient import read_npn_terminals, read_table, run_vce
 
 # Sequences of benches/startup.sp
 # Each gives its file prefix, its figure, the ramp of VCC and HG, the ramp of VCMI, IREF and
@@ -71,10 +71,7 @@ def start_up(folder, sequence, name, terminals):
         print(f"{label} start-up: the collector common mode never stays within 25 mV of VCMI, so the figure is the run length")
 
     # Find the largest Vce of any npn13G2
-    t_nodes, nodes = read_table(folder / f"terminals_{stem}.txt")
-    if t_nodes.shape != t.shape or abs(t_nodes - t).max() > 0:
-        raise ValueError(f"startup_{stem}.txt and terminals_{stem}.txt have different time points")
-    vce, device, when = largest_vce(t_nodes, nodes, terminals)
+    vce, device, when = run_vce(folder / f"terminals_{stem}.txt", t, terminals)
     print(f"{label} start-up: largest Vce of {len(terminals)} npn13G2 {vce:.3f} V in {device} at {1e9 * when:.2f} ns")
     return settle, (vce, device, when, name)
 

@@ -123,3 +123,11 @@ def largest_vce(t, voltages, terminals, start=None):
         if vce[i] > worst[0]:
             worst = (float(vce[i]), device, float(t[keep][i]))
     return worst
+
+
+def run_vce(path, t, terminals):
+    """Return the largest Vce of a run from its terminal voltages, which must share the signals' time points."""
+    t_nodes, nodes = read_table(path)
+    if t_nodes.shape != t.shape or abs(t_nodes - t).max() > 0:
+        raise ValueError(f"{path.name} and the signals have different time points")
+    return largest_vce(t_nodes, nodes, terminals)

@@ -15,11 +15,13 @@ SUPPLY_SINK_RESISTOR = ("0.5u", "7u")
 DECOUPLING_CAPACITOR = ("20u", "20u")
 
 # Wire widths in um, for about 1 mA per um of metal width
+# The ground line carries every emitter current on Metal1 and Metal2, and its width keeps the
+# Metal1 share at fast_cold within the rating of the SG13G2 Process Specification, section 2.15.
 # The base lines keep the height of the cell's base strip, because their edges set most of the
 # capacitance of steer, which carries the second pole of the common-mode loop.
 TAIL_WIDTH = 8.0
 SINK_WIDTH = 6.0
-GROUND_WIDTH = 6.0
+GROUND_WIDTH = 7.8
 BASE_WIDTH = 0.24
 
 # Layers

@@ -130,9 +130,21 @@ BASE_LOW, BASE_HIGH = -1.8, -4.0
 STACK_OFFSET = 2.45
 COLLECTOR_WIDTH = 0.6
 LOAD_LINE_WIDTH = 1.0
-BUS_WIDTH = 0.3
+BUS_WIDTH = 0.32
 BASE_WIDTH = 0.2
 BASE_TRUNK_WIDTH = 0.4
+
+# Wires and cuts that carry the DC current, sized at fast_cold within the ratings of the
+# SG13G2 Process Specification, section 2.15, as make wire-current judges them
+# The Metal5 trunk has one width above each row, for the current of the rows below it.
+LANDING_CUTS, DIP_CUTS = 3, 2
+TRUNK_METAL5 = [0.6, 1.2, 1.8, 2.5]
+LINE_METAL5_WIDTH = 1.55
+LINE_JOIN_X = 3.5
+LOAD_CUTS = 19
+SPINE_WIDTH = 5.0
+TAIL_BUS_HEIGHT = 0.8
+VCC_HEIGHT = 5.2
 
 
 def column_x(column):
@@ -202,7 +214,7 @@ for row in range(ROWS):
     # Tail bus under the resistors of this row
     resistor_y = y + RESISTOR_TOP - emitter_length - 0.61
     for metal in ("m1", "m2"):
-        box(metal, -TAIL_EDGE, resistor_y - 0.9, TAIL_EDGE, resistor_y - 0.2)
+        box(metal, -TAIL_EDGE, resistor_y - 0.2 - TAIL_BUS_HEIGHT, TAIL_EDGE, resistor_y - 0.2)
     for k in range(int(TAIL_EDGE / 2.0)):
         for side in (-1, 1):
             via(side * (1.0 + 2.0 * k), resistor_y - 0.55, "m1", "m2", 2, 1)
@@ -230,25 +242,32 @@ for row in range(ROWS):
 # Row buses to the trunks
 print("drawing the buses and trunks")
 # The low buses of both halves cross the axis at the same height, so in each row one of
-# them dips to Metal2, the left one in even rows and the right one in odd rows.
+# them dips to Metal2, the left one in even rows and the right one in odd rows. Each
+# collector bus lands on both metals of its trunk.
 for (row, side, net), (bus_y, xs) in buses.items():
     end = TRUNK_X[net]
     outer = min(xs) if side < 0 else max(xs)
-    width = BUS_WIDTH if net.startswith("col") else BASE_WIDTH
+    collector = net.startswith("col")
+    width = BUS_WIDTH if collector else BASE_WIDTH
+    upper, cuts = ("m5", LANDING_CUTS) if collector else ("m4", 1)
     crosses = (end < 0) != (side < 0)
     dips = crosses and (row % 2 == 0) == (side < 0)
     if not dips:
         hline("m3", outer, end, bus_y, width)
-        via(end, bus_y, "m3", "m4")
+        via(end, bus_y, "m3", upper, 1, cuts)
         continue
-    collector = net.startswith("col")
     dip_x = side * (COLLECTOR_DIP_X if collector else BASE_DIP_X)
     dip_y = bus_y + (DIP_SHIFT if collector else -DIP_SHIFT)
+    dip_width = BUS_WIDTH if collector else 0.3
+    cuts = min(cuts, DIP_CUTS)
     hline("m3", outer, dip_x, bus_y, width)
-    via(dip_x, bus_y, "m2", "m3")
-    vline("m2", dip_x, bus_y, dip_y, 0.3)
-    hline("m2", dip_x, end, dip_y, 0.3)
-    via(end, dip_y, "m2", "m4")
+    via(dip_x, bus_y, "m2", "m3", 1, cuts)
+    vline("m2", dip_x, bus_y, dip_y, dip_width)
+    hline("m2", dip_x, end, dip_y, dip_width)
+    via(end, dip_y, "m2", upper, 1, cuts)
+    if collector:
+        # Fill the Metal3 notch up to the landing of the trunk's own high bus
+        box("m3", end - 0.2, dip_y, end + 0.2, bus_y - COLLECTOR_LOW + COLLECTOR_HIGH)
 
 # Trunks, and the input lines across the axis
 # The two input lines cross the axis at different heights and meet again outside, and
@@ -262,6 +281,12 @@ SIDE_BASE = {-1: "inp", 1: "inn"}
 CROSSING_Y = {-1: INPUT_LINE - 0.4, 1: INPUT_LINE + 0.4}
 for net in ("coln", "colp"):
     vline("m4", TRUNK_X[net], row_y(0) + COLLECTOR_LOW, COLLECTOR_LINE, COLLECTOR_WIDTH)
+    # Draw the Metal5 trunk over it, kept 0.2 um off the axis where it is widest
+    side = -1 if TRUNK_X[net] < 0 else 1
+    for row, width in enumerate(TRUNK_METAL5):
+        inner = max(abs(TRUNK_X[net]) - width / 2, 0.2)
+        segment_top = row_y(row + 1) + COLLECTOR_LOW if row < ROWS - 1 else COLLECTOR_LINE
+        box("m5", side * inner, row_y(row) + COLLECTOR_LOW - 0.4, side * (inner + width), segment_top)
 for net in ("inp", "inn"):
     vline("m4", TRUNK_X[net], row_y(0) + BASE_HIGH, max(CROSSING_Y.values()), BASE_TRUNK_WIDTH)
 input_start = {}
@@ -275,15 +300,17 @@ for side in (-1, 1):
 
 # Tail spine, side trunks and bottom bus
 TAIL_TOP = row_y(ROWS - 1) + RESISTOR_TOP - emitter_length - 0.61 - 0.2
-box("m1", -TAIL_EDGE, -10.5, TAIL_EDGE, -7.0)
+# Run the bottom bus up to the first row's bus, so that the spine feeds only the rows above
+box("m1", -TAIL_EDGE, -10.5, TAIL_EDGE, RESISTOR_TOP - emitter_length - 0.61 - 0.2 - TAIL_BUS_HEIGHT)
 box("m1", -TAIL_EDGE, -10.5, -TAIL_EDGE + 1.8, TAIL_TOP)
 box("m1", TAIL_EDGE - 1.8, -10.5, TAIL_EDGE, TAIL_TOP)
-box("m1", -1.0, -10.5, 1.0, TAIL_TOP)
+box("m1", -SPINE_WIDTH / 2, -10.5, SPINE_WIDTH / 2, TAIL_TOP)
 label("tail", "m1", 0.0, -8.75)
 
 # Side clusters: loads, feedback, LG legs and clamps
 print("drawing the side clusters")
-VCC_BOTTOM, VCC_TOP = INPUT_LINE + 1.6, INPUT_LINE + 3.6
+VCC_BOTTOM = INPUT_LINE + 1.6
+VCC_TOP = VCC_BOTTOM + VCC_HEIGHT
 leg_width, leg_length = microns(LG_RESISTOR["w"]), microns(LG_RESISTOR["l"])
 feedback_width, feedback_length = microns(HG_FEEDBACK["w"]), microns(HG_FEEDBACK["l"])
 load_width, load_length = microns(LOAD_RESISTOR["w"]), microns(LOAD_RESISTOR["l"])
@@ -354,11 +381,11 @@ for side in (-1, 1):
     load_y = COLLECTOR_LINE + 1.2
     origin_x = at(load_offset + 0.2) if side > 0 else at(load_offset + 0.2) - load_width
     place("rppd", LOAD_RESISTOR, origin_x, load_y)
-    for k in range(3):
-        terminal_x = at(load_offset + 0.2 + load_width * (k + 1) / 4)
-        via(terminal_x, load_y - TERMINAL_OFFSET, "m1", "m2")
-        vline("m2", terminal_x, load_y - TERMINAL_OFFSET, COLLECTOR_LINE, 0.4)
-        via(terminal_x, COLLECTOR_LINE, "m2", "m3")
+    # Take the load current along its whole terminal down a Metal2 plate to both collector lines
+    load_x = at(load_offset + 0.2 + load_width / 2)
+    via(load_x, load_y - TERMINAL_OFFSET, "m1", "m2", LOAD_CUTS, 1)
+    box("m2", load_x - LOAD_CUTS * 0.205, COLLECTOR_LINE, load_x + LOAD_CUTS * 0.205, load_y - TERMINAL_OFFSET)
+    via(load_x, COLLECTOR_LINE, "m2", "m5", LOAD_CUTS, 1)
     box("m1", at(load_offset + 0.22), load_y + load_length + 0.13, at(load_offset + 0.18 + load_width), VCC_BOTTOM + 0.1)
 
     # Collector clamp, emitter to the collector line and base and collector to the supply
@@ -373,7 +400,11 @@ for side in (-1, 1):
 
     # Run the collector and input lines out from the trunks
     hline("m3", TRUNK_X[collector], at(clamp_offset), COLLECTOR_LINE, LOAD_LINE_WIDTH)
-    via(TRUNK_X[collector], COLLECTOR_LINE, "m3", "m4", 1, 2)
+    # Run a Metal5 line over it, join the two clear of the base trunk and widen the Metal5 from there
+    box("m5", at(LINE_JOIN_X), COLLECTOR_LINE - LINE_METAL5_WIDTH / 2, at(load_offset + 0.2 + load_width),
+        COLLECTOR_LINE + LINE_METAL5_WIDTH / 2)
+    via(at(LINE_JOIN_X), COLLECTOR_LINE, "m3", "m5", 5, 2)
+    box("m5", at(0.2), COLLECTOR_LINE - TRUNK_METAL5[-1] / 2, at(LINE_JOIN_X + 1.0), COLLECTOR_LINE + TRUNK_METAL5[-1] / 2)
     hline("m3", input_start[side], at(feedback_offset + feedback_width), INPUT_LINE, BASE_WIDTH)
     label(collector, "m3", at(clamp_offset - 3.0), COLLECTOR_LINE)
     label(base, "m3", at(feedback_offset + 1.0), INPUT_LINE)

@@ -1,22 +1,20 @@
 # KOMRA bad inputs
 
 import argparse
-import concurrent.futures
 import pathlib
 import re
 import shlex
-import subprocess
 import sys
 import time
 import tomllib
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from signoff_runs import ROOT, first_line, netlist_lines, read_figures, run_all, simulate
+
 FOLDER = pathlib.Path("build/bad_inputs")
 CONFIG = FOLDER / "bad_inputs.toml"
 LIMITS = ROOT / "signoff/komra.limits.toml"
 RECORD = pathlib.Path("doc/records/bad_inputs.txt")
 PARTIAL_RECORD = FOLDER / "record.txt"
-TIMEOUT_S = 3600
 VCE_LIMIT_V = 1.5
 RECOVERY_LIMIT_NS = 2000
 
@@ -30,9 +28,6 @@ CASES = {
 }
 FIGURES = ("vce_max_v", "supply_idle_ma", "supply_fault_ma", "supply_peak_ma", "recovery_ns")
 
-FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
-NETLIST_LINE = re.compile(r"^Not a sign-off\. (.*?); runs in ", re.MULTILINE)
-FIGURE_ITEM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 VCE_LINE = re.compile(r"largest Vce of \d+ npn13G2: (\S+) V in (\S+) at (\S+) ns")
 SLOWEST_LINE = re.compile(r"after the input is restored, the (.+) last$")
 
@@ -60,19 +55,14 @@ def write_config():
 
 def read_run(bench, corner, output, folder):
     """Return the figures, the worst device and the slowest quantity of one finished run."""
-    lines = output.splitlines()
-    match = FIGURE_LINE.match(lines[0]) if lines else None
-    if not match or match.group(1) != bench or match.group(2) != corner:
-        raise ValueError(f"no figure line for {bench} at {corner}")
-    figures = {}
-    for item in match.group(3).split(", "):
-        found = FIGURE_ITEM.match(item)
-        if not found:
-            raise ValueError(f"figure line reads {match.group(3)}")
-        figures[found.group(1)] = float(found.group(2))
+    figures = read_figures(bench, corner, output)
     missing = [name for name in FIGURES if name not in figures]
     if missing:
-        raise ValueError(f"no {', '.join(missing)} in {match.group(3)}")
+        raise ValueError(f"no {', '.join(missing)} in {output.splitlines()[0]}")
+    try:
+        figures = {name: float(value) for name, value in figures.items()}
+    except ValueError:
+        raise ValueError(f"figure line reads {output.splitlines()[0]}") from None
 
     # Name the worst device and the slowest quantity from the post's own log
     log = (folder / f"spec/{bench}/{corner}/post.log").read_text()
@@ -88,27 +78,16 @@ def run(case, corner, schematic=False):
     """Run one case at one corner and return its result."""
     bench = f"bad_{case}"
     out = FOLDER / "runs" / f"{corner}.{case}"
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--out", str(out), "-j", "1"] + ["--schematic"] * schematic
-    result = {"case": case, "corner": corner, "figures": {}, "device": "", "slowest": "", "netlist": "", "failure": None}
-    started = time.monotonic()
-    try:
-        finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        result["failure"] = f"timed out after {TIMEOUT_S} s"
-        result["seconds"] = time.monotonic() - started
+    finished, facts = simulate(CONFIG, bench, corner, out, schematic)
+    result = {"case": case, "corner": corner, "figures": {}, "device": "", "slowest": ""} | facts
+    if finished is None:
         return result
-    result["seconds"] = time.monotonic() - started
-    log = ROOT / FOLDER / "runs" / f"{corner}.{case}.log"
-    log.write_text(shlex.join(command) + "\n" + finished.stdout + finished.stderr)
-    netlist = NETLIST_LINE.search(finished.stdout)
-    result["netlist"] = netlist.group(1) if netlist else ""
     try:
         if finished.returncode != 0:
             raise ValueError(f"signoff sim exited with {finished.returncode}")
         result["figures"], result["device"], result["slowest"] = read_run(bench, corner, finished.stdout, ROOT / out)
     except (OSError, ValueError) as error:
-        first = finished.stdout.splitlines()[0] if finished.stdout.strip() else finished.stderr.strip()[:300]
-        result["failure"] = f"{error}; {first}; log {log.relative_to(ROOT)}"
+        result["failure"] = f"{error}; {first_line(finished)}; log {facts['log']}"
     return result
 
 
@@ -134,14 +113,8 @@ def write_record(path, command, results):
         f"and must take at most {RECOVERY_LIMIT_NS} ns. A run that never recovers shows the 2500 ns that the deck",
         f"observes. An npn13G2 must see at most {VCE_LIMIT_V} V.",
         "",
-        "## Netlists",
-        "",
-        "signoff names the netlists of each run. The schematics of komra_output and komra_cmfb carry",
-        "estimated wire loads, and a drawn block that is not named as a schematic is its extracted layout.",
-        "",
     ]
-    reported = [result["netlist"] or "not reported" for result in results if not result["failure"]]
-    lines += [f"- {netlist}, {reported.count(netlist)} runs" for netlist in sorted(set(reported))]
+    lines += netlist_lines(results)
     lines += [
         "",
         "## Cases",
@@ -183,6 +156,16 @@ def write_record(path, command, results):
     return unsafe, stuck, failed
 
 
+def describe(result):
+    """Return a line of progress for one finished run."""
+    if result["failure"]:
+        state = f"FAILED, {result['failure']}"
+    else:
+        figures = result["figures"]
+        state = f"largest Vce {figures['vce_max_v']:.3f} V, fault current {figures['supply_fault_ma']:.2f} mA, recovery {figures['recovery_ns']:.1f} ns"
+    return f"{result['case']} at {result['corner']}: {result['seconds']:.0f} s, {state}"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run every bad input case at the corners of the specification")
     parser.add_argument("--jobs", type=int, default=1, help="runs at a time, one core each")
@@ -212,19 +195,8 @@ def main():
     (ROOT / FOLDER / "runs").mkdir(parents=True, exist_ok=True)
     jobs = [(case, corner) for case in cases for corner in chosen]
     print(f"running {len(jobs)} runs of {len(cases)} cases at {len(chosen)} corners on {arguments.jobs} workers")
-    results = []
     started = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = [pool.submit(run, case, corner, arguments.schematic) for case, corner in jobs]
-        for future in concurrent.futures.as_completed(futures):
-            result = future.result()
-            results.append(result)
-            if result["failure"]:
-                state = f"FAILED, {result['failure']}"
-            else:
-                figures = result["figures"]
-                state = f"largest Vce {figures['vce_max_v']:.3f} V, fault current {figures['supply_fault_ma']:.2f} mA, recovery {figures['recovery_ns']:.1f} ns"
-            print(f"[{len(results):2d}/{len(jobs)}] {result['case']} at {result['corner']}: {result['seconds']:.0f} s, {state}", flush=True)
+    results = run_all([(run, case, corner, arguments.schematic) for case, corner in jobs], arguments.jobs, describe)
 
     # Record in case order, then report
     order = {job: i for i, job in enumerate(jobs)}

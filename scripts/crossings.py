@@ -1,24 +1,22 @@
 # KOMRA corner crossings
 
 import argparse
-import concurrent.futures
 import itertools
 import pathlib
 import re
 import shlex
-import subprocess
 import sys
 import time
 import tomllib
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from signoff_runs import ROOT, first_line, netlist_lines, read_figures, run_all, simulate
+
 FOLDER = pathlib.Path("build/crossings")
 CONFIG = FOLDER / "crossings.toml"
 LIMITS = ROOT / "signoff/komra.limits.toml"
 RECORD = pathlib.Path("doc/records/crossings.txt")
 PARTIAL_RECORD = FOLDER / "record.txt"
 BENCHES = ("ac", "cmloop", "pulse")
-TIMEOUT_S = 3600
 
 # Crossing axes
 PROCESSES = ("ss", "ff")
@@ -29,9 +27,6 @@ VCMI = 2.0
 IREF = 200e-6
 VCMI_ENDS = {"vcmi1v95": 1.95, "vcmi2v05": 2.05}
 
-FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
-NETLIST_LINE = re.compile(r"^Not a sign-off\. (.*?); runs in ", re.MULTILINE)
-FIGURE_ITEM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+):")
 
 
@@ -105,17 +100,7 @@ def read_table(path):
 def read_run(bench, corner, output, folder):
     """Return the figures and rows of one finished run, or raise ValueError if it cannot be read."""
     lines = output.splitlines()
-
-    # Read the figures from the first line of signoff sim
-    match = FIGURE_LINE.match(lines[0]) if lines else None
-    if not match or match.group(1) != bench or match.group(2) != corner:
-        raise ValueError(f"no figure line for {bench} at {corner}")
-    figures = {}
-    for item in match.group(3).split(", "):
-        found = FIGURE_ITEM.match(item)
-        if not found:
-            raise ValueError(f"figure line reads {match.group(3)}")
-        figures[found.group(1)] = found.group(2)
+    figures = read_figures(bench, corner, output)
 
     # Name the rows of the spec table from the row lines, which come in the same order
     table = read_table(folder / "spec/table.md")
@@ -134,21 +119,10 @@ def read_run(bench, corner, output, folder):
 def run(config, bench, corner, schematic=False):
     """Run one bench at one crossing and return its result."""
     out = FOLDER / "runs" / f"{corner}.{bench}"
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", "1"] + ["--schematic"] * schematic
-    started = time.monotonic()
-    result = {"bench": bench, "corner": corner, "figures": {}, "rows": [], "netlist": "", "failure": None}
-    try:
-        finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        result["failure"] = f"timed out after {TIMEOUT_S} s"
-        result["seconds"] = time.monotonic() - started
+    finished, facts = simulate(config, bench, corner, out, schematic)
+    result = {"bench": bench, "corner": corner, "figures": {}, "rows": []} | facts
+    if finished is None:
         return result
-    result["seconds"] = time.monotonic() - started
-    result["exit"] = finished.returncode
-    log = ROOT / FOLDER / "runs" / f"{corner}.{bench}.log"
-    log.write_text(shlex.join(command) + "\n" + finished.stdout + finished.stderr)
-    netlist = NETLIST_LINE.search(finished.stdout)
-    result["netlist"] = netlist.group(1) if netlist else ""
 
     # Count a run as failed when signoff could not measure a row
     # signoff sim exits 1 both for a missed row and for a failed run, so the table decides.
@@ -160,8 +134,7 @@ def run(config, bench, corner, schematic=False):
         if unmeasured:
             raise ValueError(f"not measured: {', '.join(unmeasured)}")
     except (OSError, ValueError) as error:
-        first = finished.stdout.splitlines()[0] if finished.stdout.strip() else finished.stderr.strip()[:300]
-        result["failure"] = f"{error}; {first}; log {log.relative_to(ROOT)}"
+        result["failure"] = f"{error}; {first_line(finished)}; log {facts['log']}"
     return result
 
 
@@ -229,14 +202,8 @@ def write_record(path, command, corners, results, benches):
         "A corner of the specification with a VCMI suffix has VCMI at 1.95 or 2.05 V. Each status is",
         "signoff's own, from the spec table of the run.",
         "",
-        "## Netlists",
-        "",
-        "signoff names the netlists of each run. The schematics of komra_output and komra_cmfb carry",
-        "estimated wire loads, and a drawn block that is not named as a schematic is its extracted layout.",
-        "",
     ]
-    reported = [result["netlist"] or "not reported" for result in results if not result["failure"]]
-    lines += [f"- {netlist}, {reported.count(netlist)} runs" for netlist in sorted(set(reported))]
+    lines += netlist_lines(results)
     lines += [
         "",
         "## Crossings",
@@ -276,6 +243,16 @@ def write_record(path, command, corners, results, benches):
     return misses, failures
 
 
+def describe(result):
+    """Return a line of progress for one finished run."""
+    if result["failure"]:
+        state = f"FAILED, {result['failure']}"
+    else:
+        missed = [row["name"] for row in result["rows"] if verdict(row) == "miss"]
+        state = f"{len(result['rows']) - len(missed)} rows met" + (f", missed {', '.join(missed)}" if missed else "")
+    return f"{result['corner']} {result['bench']}: {result['seconds']:.0f} s, {state}"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the ac, cmloop and pulse benches at every corner crossing")
     parser.add_argument("--jobs", type=int, default=1, help="runs at a time, one core each")
@@ -310,19 +287,8 @@ def main():
     # Start the long pulse runs first, so that no worker is left with one at the end
     queue = sorted(jobs, key=lambda job: job[1] != "pulse")
     print(f"running {len(jobs)} runs of {', '.join(benches)} at {len(corners)} crossings on {arguments.jobs} workers")
-    results = []
     started = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = [pool.submit(run, CONFIG, bench, name, arguments.schematic) for name, bench in queue]
-        for future in concurrent.futures.as_completed(futures):
-            result = future.result()
-            results.append(result)
-            if result["failure"]:
-                state = f"FAILED, {result['failure']}"
-            else:
-                missed = [row["name"] for row in result["rows"] if verdict(row) == "miss"]
-                state = f"{len(result['rows']) - len(missed)} rows met" + (f", missed {', '.join(missed)}" if missed else "")
-            print(f"[{len(results):3d}/{len(jobs)}] {result['corner']} {result['bench']}: {result['seconds']:.0f} s, {state}", flush=True)
+    results = run_all([(run, CONFIG, bench, name, arguments.schematic) for name, bench in queue], arguments.jobs, describe)
 
     # Record in crossing order, then report
     order = {job: i for i, job in enumerate(jobs)}

@@ -25,6 +25,18 @@ def run_post(module, folder):
     return result
 
 
+def printed_figures(result, names=None):
+    """Return the figures that a post printed as name = value, checking their names if given."""
+    values = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    if names is not None:
+        assert sorted(values) == sorted(names)
+    return values
+
+
 def kit_root():
     """Return the IHP SG13G2 kit folder, failing the test if it is missing."""
     root = os.environ.get("PDK_ROOT")

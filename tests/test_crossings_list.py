@@ -2,12 +2,16 @@
 
 import collections
 import importlib.util
+import sys
 import tomllib
 
 from conftest import ROOT
 
 
 def load_script():
+    # Put the scripts folder on the path, where the script finds its shared module
+    if str(ROOT / "scripts") not in sys.path:
+        sys.path.insert(0, str(ROOT / "scripts"))
     spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts/crossings.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import run_post
+from conftest import printed_figures, run_post
 
 LISTING = (
     "  13 : q.xdut.xt.qnpn13g2 xdut.tail xdut.steer xdut.et xdut.xt.s1 xdut.xt.t xdut.xt:npn13g2_nx_vbic dtemp=0 m=1\n"
@@ -54,14 +54,9 @@ def write_run(folder, tau=50e-9, collector=0.3, output=0.0, differential=0.0, ma
     (folder / "listing.txt").write_text(LISTING)
 
 
+
 def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    assert sorted(values) == ["recovery_ns", "supply_fault_ma", "supply_idle_ma", "supply_peak_ma", "vce_max_v"]
-    return values
+    return printed_figures(result, ["recovery_ns", "supply_fault_ma", "supply_idle_ma", "supply_peak_ma", "vce_max_v"])
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import run_post
+from conftest import printed_figures, run_post
 
 EDGES = {"lg": 1200e-9, "hg": 2300e-9}
 GAIN_DB = {"lg": 7.5, "hg": 16.0}
@@ -76,7 +76,7 @@ def write_run(folder, current_hg=-13.7e-3, current_lg=-14.1e-3, invert=False, hg
 
 
 def figures(result):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines() if " = " in line}
+    return printed_figures(result)
 
 
 @pytest.mark.parametrize("current_hg, current_lg", [(-13.7e-3, -14.1e-3), (-14.1e-3, -13.7e-3)])

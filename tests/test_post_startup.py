@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import run_post
+from conftest import printed_figures, run_post
 
 LISTING = (
     "  13 : q.xdut.xt.qnpn13g2 xdut.tail xdut.steer xdut.et xdut.xt.s1 xdut.xt.t xdut.xt:npn13g2_nx_vbic dtemp=0 m=1\n"
@@ -62,14 +62,9 @@ def write_all(folder, tau=20e-9, **changes):
     (folder / "listing.txt").write_text(LISTING)
 
 
+
 def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    assert sorted(values) == sorted(FIGURES.values())
-    return values
+    return printed_figures(result, FIGURES.values())
 
 
 @pytest.mark.parametrize("tau_hg, tau_lg", [(20e-9, 50e-9), (50e-9, 20e-9)])

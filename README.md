@@ -17,34 +17,54 @@ The signal path is an npn13G2 emitter-coupled pair with rppd collector loads and
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in one whole run of `signoff run signoff/komra.toml` over the four corners of the specification (tt, slow_hot, slow_cold and fast_cold). The worst value and its corner are given. No block is drawn yet, so no figure comes from an extracted layout, and the Python model does not exist yet.
+The figures below come from one whole `signoff run signoff/komra.toml`, made by `make test` in `.ci/run` on a clean clone, over the five corners of `signoff/komra.toml`. These are the four corners of the specification (tt, slow_hot, slow_cold and fast_cold) and slow_hot_low_rppd, the crossing of ss MOS, wcs HBT, bcs rppd and wcs MIM at 2.375 V and 85 C. In that run komra_core and komra_bias are their extracted layouts, and komra_output and komra_cmfb are their schematics, with estimated wire loads on the outputs. The table gives the value at tt and the worst value with its corner.
 
-| Figure | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| Gain at 5 GHz, HG | at least 14 dB | 14.52 dB (16.31 dB at tt) | slow_hot | ac |
-| Gain at 5 GHz, LG | 6 to 9 dB | 6.94 to 8.34 dB (8.08 dB at tt) | slow_hot, fast_cold | ac |
-| Bandwidth, HG | at least 10 GHz | 10.31 GHz (13.39 GHz at tt) | slow_hot | ac |
-| Bandwidth, LG | at least 10 GHz | 21.97 GHz | slow_hot | ac |
-| S11 from 1 to 10 GHz, HG | at most -7 dB | -10.47 dB | slow_hot | ac |
-| S11 from 1 to 10 GHz, LG | at most -7 dB | -8.16 dB | fast_cold | ac |
-| Noise figure at 5 GHz, HG | at most 5 dB | 4.12 dB (2.91 dB at tt) | slow_hot | noise |
-| Offset sigma, HG, 30 samples | at most 2 mV | 1.53 mV (1.28 mV at tt) | slow_hot | offset |
-| Offset sigma, LG, 30 samples | at most 2 mV | 1.96 mV (1.51 mV at tt) | slow_hot | offset |
-| Supply power | at most 75 mW | 34.4 mW | tt | pulse |
-| Pulse gain, HG, after a range change | at least 14 dB | 15.28 dB | slow_hot | pulse |
-| Output rise, HG, 20 ps source edge | at most 40 ps | 32.3 ps | tt | pulse |
-| Largest Vce of any npn13G2, overload included | at most 1.5 V | 1.419 V | slow_hot | pulse |
-| LG switch gate edge | at least 10 ns | 18.6 ns | fast_cold | pulse |
-| Collector common-mode error | at most 25 mV | 1.24 mV | slow_hot | ac |
-| VCMI less the output common mode | 0.70 to 1.00 V | 0.79 to 0.88 V | slow_hot, slow_cold | ac |
-| Least Rollett K, 10 MHz to 100 GHz | at least 1 | 6.11 | fast_cold | sp |
-| Common-mode loop gain | at least 30 dB | 34.1 dB | slow_hot | cmloop |
-| Common-mode loop phase margin | at least 60 deg | 63.8 deg | fast_cold | cmloop |
-| Follower supply loop gain | at least 30 dB | 44.1 dB | slow_hot | cmloop |
-| Follower supply phase margin | at least 60 deg | 72.9 deg | fast_cold | cmloop |
-| Start-up settling after the supply ramp | at most 1000 ns | 0 ns | every corner | startup |
+| Figure | Limit | At tt | Worst | Corner | Bench |
+|---|---|---|---|---|---|
+| Gain at 5 GHz, HG | at least 14 dB | 16.52 dB | 14.37 dB | slow_hot_low_rppd | ac |
+| Gain at 5 GHz, LG | 6 to 9 dB | 8.20 dB | 7.25 to 8.26 dB | slow_hot_low_rppd, slow_cold | ac |
+| Bandwidth, HG | at least 10 GHz | 14.50 GHz | 11.08 GHz | slow_hot | ac |
+| Bandwidth, LG | at least 10 GHz | 34.67 GHz | 23.73 GHz | slow_hot | ac |
+| S11 from 1 to 10 GHz, HG | at most -7 dB | -11.23 dB | -8.69 dB | slow_hot | ac |
+| S11 from 1 to 10 GHz, LG | at most -7 dB | -10.39 dB | -7.39 dB | fast_cold | ac |
+| Noise figure at 5 GHz, HG | at most 5 dB | 2.58 dB | 3.61 dB | slow_hot_low_rppd | noise |
+| Offset sigma, HG, 30 samples | at most 2 mV | 1.30 mV | 1.51 mV | slow_hot | offset |
+| Offset sigma, LG, 30 samples | at most 2 mV | 1.48 mV | 1.79 mV | slow_hot | offset |
+| Supply power | at most 75 mW | 41.4 mW | | tt only | pulse |
+| Pulse gain, HG, after a range change | at least 14 dB | 16.79 dB | 14.74 dB | slow_hot_low_rppd | pulse |
+| Output rise, HG, 20 ps source edge | at most 40 ps | 30.3 ps | | tt only | pulse |
+| Largest Vce of any npn13G2, overload included | at most 1.5 V | 1.362 V | 1.441 V | slow_cold | pulse |
+| LG switch gate edge | at least 10 ns | 23.9 ns | 15.5 ns | fast_cold | pulse |
+| Collector common-mode error | at most 25 mV | 1.40 mV | 2.24 mV | fast_cold | ac |
+| VCMI less the output common mode | 0.70 to 1.00 V | 0.829 V | 0.789 to 0.879 V | slow_hot_low_rppd, slow_cold | ac |
+| Least Rollett K, 10 MHz to 100 GHz | at least 1 | 7.73 | 7.50 | fast_cold | sp |
+| Common-mode loop gain | at least 30 dB | 36.98 dB | 33.95 dB | slow_hot_low_rppd | cmloop |
+| Common-mode loop phase margin | at least 60 deg | 75.1 deg | 69.6 deg | fast_cold | cmloop |
+| Follower supply loop gain | at least 30 dB | 55.3 dB | 43.3 dB | slow_hot_low_rppd | cmloop |
+| Follower supply phase margin | at least 60 deg | 84.8 deg | 72.9 deg | fast_cold | cmloop |
+| Start-up settling, 100 ns ramp of everything | at most 1000 ns | 0 ns | 0.84 ns | slow_hot | startup |
+| Start-up settling, VCMI and IREF 1 us after VCC | at most 1000 ns | 0 ns | 1.57 ns | slow_hot_low_rppd | startup |
+| Start-up settling, 10 us ramp of everything | at most 1000 ns | 0 ns | 0 ns | every corner | startup |
+| Model against transistors, HG gain at 5 GHz | at most 0.5 dB | not measured | | | |
 
-The model rows (model against transistors, and the stretch rows for compression and group delay) are not measured yet, because the model is not built. `signoff/pending` lists these and every other part not built yet. The offset of the low range, the follower supply loop and the gate edge are rows of the project's own, in `signoff/komra.toml`. The others are the locked rows of the specification.
+The model row is not measured, because the Python model is not built yet. `signoff/pending` lists it with every other part not met or not built yet. The offset of the low range, the two loops of the follower supply, the gate edge and the two delayed start-up sequences are rows of the project's own, in `signoff/komra.toml`. The others are the locked rows of the specification.
+
+The drawn blocks are also signed off on their own. `signoff run signoff/komra_core.toml` judges the HG bandwidth on the extracted core, and `signoff run signoff/komra_bias.toml` the common-mode phase margin on the extracted bias. Both end SIGNOFF PASS, with zero DRC errors and an LVS match.
+
+### Crossings and the VCMI window
+
+`make crossings` runs the benches at the 64 crossings of the MOS, HBT, rppd and MIM corners, the two supply ends and the two temperature ends, and at VCMI 1.95 and 2.05 V at the four corners of the specification. `doc/records/crossings.txt` holds every figure. Every row of the ac and cmloop benches holds at VCMI 1.95 and 2.05 V, so the VCMI window is 1.95 to 2.05 V. Over the crossings, LG gain leaves its window at 13 crossings (5.94 to 10.03 dB), and LG S11 reaches -6.98 dB at one. These misses stand in `signoff/pending`, and `doc/design_notes.rst` records the four cures tried.
+
+### Other records
+
+| Record | Command | What it holds |
+|---|---|---|
+| `doc/records/offset_300.txt` | `make offset-300` | Offset sigma of 300 samples at slow_hot on the schematics. The upper 95 percent bounds are 1.58 mV in HG and 1.86 mV in LG |
+| `doc/records/bad_inputs.txt` | `make bad-inputs` | VCMI at 0 V or open, IREF open, HG open and HG toggled in a burst, on the schematics. Every case recovers, and four runs put more than 1.5 V across one npn13G2 |
+| `doc/records/lvs_klayout.txt` | `make lvs-klayout` | Verdict of the kit's own KLayout LVS deck on both drawn blocks |
+| `doc/records/switch_sweep.txt` | `make switch-sweep` | LG switch width against HG bandwidth and LG gain |
+| `doc/records/offset_groups.txt` | `make offset-groups` | Offset sigma with mismatch on one device group at a time |
+| `doc/records/wire_current.txt` | `make wire-current` | DC current of every wire piece, cut group and MOS contact strip of the drawn blocks at every corner, against the ratings of the SG13G2 Process Specification, section 2.15 |
 
 ## Pins
 
@@ -53,11 +73,15 @@ The model rows (model against transistors, and the stretch rows for compression 
 | INP, INN | input | VCMI, DC-coupled | Signal from a 100 ohm differential source. OUTP follows INP |
 | OUTP, OUTN | output | VCMI less one Vbe | Each drives 1 kohm in parallel with 100 fF |
 | HG | input | 2.5 V CMOS | High selects the high-gain range. A weak pull-up selects it when the pin is open |
-| VCMI | input | 2.0 V | Common-mode reference. It drives MOS gates only |
+| VCMI | input | 1.95 to 2.05 V | Common-mode reference. It drives MOS gates only |
 | IREF | input | about 1 V | Takes the 200 uA reference current |
 | VCC, GND | supply | 2.375 to 2.625 V | Single supply |
 
-A range change moves the switch gate in 18 to 42 ns over the corners. The pulse bench measures each range 1 us after its range change, and the settling in between is not measured yet.
+A range change moves the switch gate in 15 to 36 ns over the corners. The pulse bench measures each range 1 us after its range change.
+
+## Start-up
+
+The circuit starts without a sequence. The startup bench runs three sequences in both ranges. The first ramps VCC, VCMI and IREF together in 100 ns. The second ramps VCC in 100 ns and brings VCMI and IREF 1 us later. The third ramps everything together in 10 us. Each is timed from the end of its last ramp until the collector common mode stays within 25 mV of VCMI. While VCC is up and VCMI and IREF are still absent, the input pair carries no current and sees up to 1.97 V between collector and emitter, which `signoff/pending` lists.
 
 ## Blocks
 
@@ -65,32 +89,58 @@ Each block is one hand-written SPICE subcircuit in `circuit/`. The top level `ko
 
 | Block | Ports | Contents |
 |---|---|---|
-| komra_core | inp inn colp coln tail hg vcc gnd | Input pair of 16 separate npn13G2 a side, 100 ohm emitter resistors and 100 fF peaking capacitors, 213 ohm loads, HG feedback of 424 ohm, LG legs of 40 ohm, an 80 um switch and 40 ohm, collector clamps, HG pull-up and gate driver |
-| komra_bias | iref steer tail sinkp sinkn otatail lssink regsink vcc gnd | Degenerated npn13G2 mirror from IREF. Sinks the two follower currents, the OTA tail and two follower supply currents. The tail takes its reference from `steer` |
+| komra_core | inp inn colp coln tail hg vcc gnd | Input pair of 16 separate npn13G2 a side, 100 ohm emitter resistors and 100 fF peaking capacitors, 135 ohm loads, HG feedback of 461 ohm, LG legs of 33 ohm, an 80 um switch and 33 ohm, collector clamps, HG pull-up and gate driver |
+| komra_bias | iref steer tail sinkp sinkn otatail lssink regsink vcc gnd | Degenerated npn13G2 mirror from IREF. Sinks the two follower currents, the OTA tail and two follower supply currents. The tail of 7.4 mA takes its reference from `steer` |
 | komra_output | colp coln outp outn vcmi lssink regsink passgate vcc gnd | Two emitter followers of 12 npn13G2 each, and the flipped follower that holds their collector supply near VCMI plus 0.14 V. The top level joins `passgate` to `regsink` |
-| komra_cmfb | colp coln vcmi steer otatail vcc gnd | 5 kohm sense resistors, five-transistor OTA against VCMI, PMOS transconductor into `steer`, 3 pF compensation |
+| komra_cmfb | colp coln vcmi steer otatail vcc gnd | 5 kohm sense resistors, five-transistor OTA against VCMI, PMOS transconductor into `steer`, 3.7 pF compensation |
 | komra | inp inn outp outn hg vcmi iref vcc gnd | Top level |
+
+## Layout
+
+komra_core and komra_bias are drawn by the klayout.db scripts `layout/komra_core.py` and `layout/komra_bias.py`, which place the kit's PCells one at a time and draw the wires as plain rectangles and vias. `make layout` writes `build/gds/komra_core.gds` and `build/gds/komra_bias.gds`.
+
+| Block | Size | Matching |
+|---|---|---|
+| komra_core | 92.6 by 99.9 um | Mirror-symmetric about the vertical axis. The pair is a checkerboard, ABAB over BABA, so that each side is common-centroid in both directions and the mirror maps side p onto side n. Each collector trunk runs beside the other side's base trunk |
+| komra_bias | 131.5 by 54.2 um | Mirror rows with the reference in the centre, and the tail devices placed about the steering reference |
+
+The wires that carry DC current are sized for the currents at fast_cold, the corner of the largest currents, within the kit's ratings. In the core each collector runs from its load on a Metal5 line over the Metal3 line and down a tapered Metal5 trunk over the Metal4 trunk, and the tail spine and the supply bus are widened. In the bias the ground line is widened. `make wire-current` judges every wire piece and cut group of both blocks at every corner and writes `doc/records/wire_current.txt`.
+
+`doc/layout_komra_core.png` and `doc/layout_komra_bias.png` show the two layouts (`make layout-png`). komra_output and komra_cmfb are not drawn yet.
 
 ## Set-up and test
 
-The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. It also needs ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Install the remaining packages with these two commands.
+The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. It also needs ngspice, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Install the remaining packages with these two commands.
 
 ```
 apt-get install -y make
 python3 -m pip install -r requirements.txt
 ```
 
-Run the tests with `make test`. This runs the known-answer tests of the measurement code in `komra/`, then `signoff run` on every configuration in `signoff/`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+Run the tests with `make test`. This runs the known-answer tests of the measurement code in `komra/`, draws the layouts, holds the current of every wire and cut of the drawn blocks to the kit's ratings, then runs `signoff run` on every configuration in `signoff/`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+| Configuration | Cells | What it judges |
+|---|---|---|
+| `signoff/komra.toml` | all four leaf blocks, with komra_core and komra_bias drawn | Every row of the specification and of the project, at five corners, and the planted fault that swaps the OTA inputs |
+| `signoff/komra_core.toml` | komra_core | DRC, LVS, extraction and HG bandwidth of the drawn core, and the planted layout fault that lands an HG feedback resistor on the wrong base |
+| `signoff/komra_bias.toml` | komra_bias | DRC, LVS, extraction and common-mode phase margin of the drawn bias |
 
 | Command | What it does |
 |---|---|
 | `make` | Runs every bench at tt on the whole circuit and prints the results tables |
-| `make test` | Known-answer tests, then `signoff run` on every configuration |
-| `make switch-sweep` | Records the LG switch width against HG bandwidth and LG gain in `doc/records/switch_sweep.txt` |
-| `make offset-groups` | Records the offset sigma with mismatch on one device group at a time in `doc/records/offset_groups.txt` |
+| `make test` | Known-answer tests, the wire current check, then `signoff run` on every configuration |
+| `make layout` | Draws the layouts into `build/gds` |
+| `make layout-png` | Draws the layout pictures in `doc/` |
+| `make lvs-klayout` | Runs the kit's KLayout LVS deck on both drawn blocks |
+| `make crossings` | Runs the ac, cmloop and pulse benches at every crossing and VCMI end |
+| `make offset-300` | Runs 300 offset samples at slow_hot |
+| `make bad-inputs` | Runs the bad-input transients |
+| `make switch-sweep` | Sweeps the LG switch width |
+| `make offset-groups` | Runs the offset with mismatch on one device group at a time |
+| `make wire-current` | Judges the DC current of every wire and cut of the drawn blocks against the kit's ratings |
 | `make clean` | Removes the build folder |
 
-While you design, run one bench at one corner with `signoff sim signoff/komra.toml BENCH --corner tt`.
+The records go to `doc/records/`. While you design, run one bench at one corner with `signoff sim signoff/komra.toml BENCH --corner tt`.
 
 ## Benches
 
@@ -104,7 +154,7 @@ Each bench in `benches/` is a plain ngspice deck. It drives the inputs through 5
 | cmloop | double-injection loop gain of the common-mode loop, broken at `steer`, and of the follower supply, broken at `passgate`, in both ranges | loop gain and phase margin of each loop |
 | offset | DC sweeps outward from zero in both ranges, 30 fixed-seed mismatch samples | input-referred offset of each range |
 | pulse | transient with a 20 ps pulse in each range, both range changes and a 0 dBm burst in each range | pulse gain, rise time, largest Vce of all 77 npn13G2, supply power, gate edge |
-| startup | transient from a 100 ns ramp of VCC, VCMI and IREF, in both ranges | settling time of the collector common mode, and the largest Vce as a note |
+| startup | transients of three start-up sequences in both ranges (see Start-up) | settling time of the collector common mode after each sequence, and the largest Vce as a note |
 
 Every bench that starts from an operating point includes `benches/nodeset.sp`, which sets each bias node and each npn13G2 emitter near its expected value. The kit's self-heating VBIC can otherwise stall ngspice's operating point. The pulse and startup benches take the collector and emitter nets of every npn13G2 from `benches/terminals.sp`. `tests/test_nodeset.py` fails when either list falls out of step with the circuit.
 
