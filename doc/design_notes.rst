@@ -210,7 +210,7 @@ were tried.
    devices and 3,300 um2 of capacitors to the drawn core.
 
 The rescaled core is kept with a fixed LG leg, with 33 ohm fixed resistors. LG gain ranges
-from 5.94 dB at ff_wbb_lv_hot to 10.03 dB at ss_bww_hv_cold over the crossings on the drawn blocks, and the crossings that
+from 5.93 dB at ff_wbb_lv_hot to 10.01 dB at ss_bww_hv_cold over the crossings on the drawn blocks, and the crossings that
 miss stand in ``signoff/pending``. The replica servo of attempt 4 is the candidate for them,
 once its match at the high-loop-gain corners is solved.
 
@@ -219,7 +219,7 @@ CM phase margin was 59.8 degrees at the CM margin crossing
 
 The common-mode loop's plant gain follows the collector headroom, which is largest at 2.625 V.
 The compensation capacitor grew from 3 to 3.7 pF. The margin at this crossing went from 61.3 to
-65.7 degrees with 171 ohm loads, and is 66.1 degrees or more over every crossing on the drawn blocks.
+65.7 degrees with 171 ohm loads, and is 66.07 degrees or more over every crossing on the drawn blocks.
 
 Drawn core cost HG bandwidth
 ----------------------------
@@ -262,3 +262,12 @@ With the drawn blocks and 135 ohm loads, the pulse bench stopped with "timestep 
 tt inside the HG burst, where the burst cuts pair devices off. The breakpoint sources through
 both bursts now tick every 5 instead of every 10 ps, and the bench passes at the four CI
 corners.
+
+Common-mode loop bench failed its operating point at two crossings
+------------------------------------------------------------------
+
+At ss_bbw_lv_cold and ss_bbb_lv_cold the operating point of the cmloop bench stopped with a
+timestep too small, so those crossings had no loop figures. The guesses left the level shift and
+the sense node of the follower supply at 0 V, where its sense and pass devices start fully on.
+``benches/nodeset.sp`` and ``benches/cmloop.sp`` now set ``lssink``, ``regsink`` and, in the
+broken loop, ``passgate`` near their levels, and both crossings converge.

@@ -22,25 +22,25 @@ What is still missed stands in ``signoff/pending``.
        because the loop ties Ic times Rc to VCC less VCMI.
      - serious
      - CI corners move passives, HBTs and MOS together. Degeneration near 1/gm, LG centred near
-       7.5 dB (7.25 to 8.26 dB over the five corners).
+       7.5 dB (7.24 to 8.24 dB over the five corners).
      - gain_lg row at every corner, and ``make crossings`` (R11).
    * - R2
      - HG gain falls to 13 dB at a slow corner once the npn13G2's own emitter and base
        resistances are counted.
      - serious
-     - HG set to 16.5 dB at tt. It is 15.0 dB at slow_hot and 14.4 dB at slow_hot_low_rppd.
+     - HG set to 16.5 dB at tt. It is 14.95 dB at slow_hot and 14.31 dB at slow_hot_low_rppd.
      - gain_hg row at every corner.
    * - R3
      - A switch sized for low Ron loads the collector with about 110 fF and takes HG bandwidth
        at slow_cold to 5.8 GHz.
      - serious
      - Switch of 80 um with 33 ohm on each side, its Ron part of the LG leg. Emitter peaking
-       recovers HG bandwidth, 11.08 GHz at slow_hot on the extracted core.
+       recovers HG bandwidth, 10.65 GHz at slow_hot on the extracted core.
      - bw_hg row at every corner, and the recorded sweep ``doc/records/switch_sweep.txt``.
    * - R4
      - NF at 5 GHz reaches 4.8 dB at slow_hot.
      - serious
-     - 16 pair instances a side, degeneration of 6 ohm a side. NF is 3.61 dB at
+     - 16 pair instances a side, degeneration of 6 ohm a side. NF is 3.62 dB at
        slow_hot_low_rppd.
      - nf_hg row, and the noise bench prints each device group's share.
    * - R5
@@ -73,7 +73,9 @@ What is still missed stands in ``signoff/pending``.
      - The startup bench prints its largest Vce. The late sequence, with VCMI and IREF absent,
        puts up to 1.97 V across the input pair at zero current, which ``signoff/pending``
        lists.
-     - startup bench, and the pulse bench in ``make crossings``.
+     - startup bench, and the pulse bench in ``make crossings``, whose largest Vce is
+       1.497 V at ss_bbw_hv_hot. Six pulse runs of the crossings stop in the HG burst and
+       give no figure.
    * - R9
      - A fast edge on the switch gate kicks the collector common mode and raises a follower Vce
        to 1.55 V.
@@ -100,7 +102,7 @@ What is still missed stands in ``signoff/pending``.
        the HG value and can exceed 2 mV.
      - serious
      - The offset bench runs in both ranges, and the followers grew from 8 to 12 a side. LG
-       sigma is 1.79 mV at slow_hot, and with 8 followers it was 2.27 mV.
+       sigma is 1.82 mV at slow_hot, and with 8 followers it was 2.27 mV.
      - offset_lg row of the project (2 mV, 30 samples at tt and slow_hot).
    * - R11
      - LG gain leaves its window at the crossings, from 5.51 dB where ff MOS meets 2.375 V and
@@ -108,7 +110,7 @@ What is still missed stands in ``signoff/pending``.
        2.4 dB through VCC less VCMI.
      - serious
      - Four cures were tried and are recorded in ``doc/design_notes.rst``. The rescaled core is
-       kept with a fixed LG leg. LG gain spans 5.94 to 10.03 dB over the crossings on the drawn
+       kept with a fixed LG leg. LG gain spans 5.93 to 10.01 dB over the crossings on the drawn
        blocks, and the 13 crossings that miss stand in ``signoff/pending``. The replica servo
        of the fourth cure is the candidate for them.
      - ``make crossings`` (``doc/records/crossings.txt``), and the gain_lg row at every corner.
@@ -117,7 +119,7 @@ What is still missed stands in ``signoff/pending``.
      - serious
      - Loads of 135 ohm and HG feedback of 461 ohm, so that the pair carries more current for
        the same headroom. The least HG gain over the crossings on the drawn blocks is
-       14.23 dB at ss_wbb_lv_hot. The 14.5 dB budget is missed at some crossings with the row
+       14.17 dB at ss_wbb_lv_hot. The 14.5 dB budget is missed at some crossings with the row
        still met.
      - ``make crossings``, and the gain_hg row at the fifth corner slow_hot_low_rppd.
    * - R13
@@ -131,8 +133,9 @@ What is still missed stands in ``signoff/pending``.
        offset.
      - serious
      - The floorplan runs each collector trunk beside the other side's base trunk (see
-       ``doc/design_notes.rst``). HG bandwidth on the extracted core is 11.09 GHz at slow_hot,
-       which meets the row and misses the 11.5 GHz budget. The offset reserve is R26.
+       ``doc/design_notes.rst``). With the wires sized for current, HG bandwidth on the
+       extracted core is 10.65 GHz at slow_hot, which meets the row and misses the 11.5 GHz
+       budget. The offset reserve is R26.
      - bw_hg row of ``signoff/komra_core.toml`` on the extracted core, and the offset rows.
    * - R15
      - The startup bench ramps everything together in 100 ns and cannot tell a slow start

@@ -21,28 +21,28 @@ The figures below come from one whole `signoff run signoff/komra.toml`, made by 
 
 | Figure | Limit | At tt | Worst | Corner | Bench |
 |---|---|---|---|---|---|
-| Gain at 5 GHz, HG | at least 14 dB | 16.52 dB | 14.37 dB | slow_hot_low_rppd | ac |
-| Gain at 5 GHz, LG | 6 to 9 dB | 8.20 dB | 7.25 to 8.26 dB | slow_hot_low_rppd, slow_cold | ac |
-| Bandwidth, HG | at least 10 GHz | 14.50 GHz | 11.08 GHz | slow_hot | ac |
-| Bandwidth, LG | at least 10 GHz | 34.67 GHz | 23.73 GHz | slow_hot | ac |
-| S11 from 1 to 10 GHz, HG | at most -7 dB | -11.23 dB | -8.69 dB | slow_hot | ac |
-| S11 from 1 to 10 GHz, LG | at most -7 dB | -10.39 dB | -7.39 dB | fast_cold | ac |
-| Noise figure at 5 GHz, HG | at most 5 dB | 2.58 dB | 3.61 dB | slow_hot_low_rppd | noise |
-| Offset sigma, HG, 30 samples | at most 2 mV | 1.30 mV | 1.51 mV | slow_hot | offset |
-| Offset sigma, LG, 30 samples | at most 2 mV | 1.48 mV | 1.79 mV | slow_hot | offset |
+| Gain at 5 GHz, HG | at least 14 dB | 16.46 dB | 14.31 dB | slow_hot_low_rppd | ac |
+| Gain at 5 GHz, LG | 6 to 9 dB | 8.19 dB | 7.24 to 8.24 dB | slow_hot_low_rppd, slow_cold | ac |
+| Bandwidth, HG | at least 10 GHz | 14.06 GHz | 10.65 GHz | slow_hot | ac |
+| Bandwidth, LG | at least 10 GHz | 33.48 GHz | 22.81 GHz | slow_hot | ac |
+| S11 from 1 to 10 GHz, HG | at most -7 dB | -11.46 dB | -8.36 dB | slow_hot | ac |
+| S11 from 1 to 10 GHz, LG | at most -7 dB | -10.51 dB | -7.51 dB | fast_cold | ac |
+| Noise figure at 5 GHz, HG | at most 5 dB | 2.58 dB | 3.62 dB | slow_hot_low_rppd | noise |
+| Offset sigma, HG, 30 samples | at most 2 mV | 1.33 mV | 1.53 mV | slow_hot | offset |
+| Offset sigma, LG, 30 samples | at most 2 mV | 1.51 mV | 1.82 mV | slow_hot | offset |
 | Supply power | at most 75 mW | 41.4 mW | | tt only | pulse |
 | Pulse gain, HG, after a range change | at least 14 dB | 16.79 dB | 14.74 dB | slow_hot_low_rppd | pulse |
-| Output rise, HG, 20 ps source edge | at most 40 ps | 30.3 ps | | tt only | pulse |
-| Largest Vce of any npn13G2, overload included | at most 1.5 V | 1.362 V | 1.441 V | slow_cold | pulse |
+| Output rise, HG, 20 ps source edge | at most 40 ps | 31.0 ps | | tt only | pulse |
+| Largest Vce of any npn13G2, overload included | at most 1.5 V | 1.362 V | 1.442 V | slow_cold | pulse |
 | LG switch gate edge | at least 10 ns | 23.9 ns | 15.5 ns | fast_cold | pulse |
 | Collector common-mode error | at most 25 mV | 1.40 mV | 2.24 mV | fast_cold | ac |
 | VCMI less the output common mode | 0.70 to 1.00 V | 0.829 V | 0.789 to 0.879 V | slow_hot_low_rppd, slow_cold | ac |
-| Least Rollett K, 10 MHz to 100 GHz | at least 1 | 7.73 | 7.50 | fast_cold | sp |
+| Least Rollett K, 10 MHz to 100 GHz | at least 1 | 8.29 | 8.06 | fast_cold | sp |
 | Common-mode loop gain | at least 30 dB | 36.98 dB | 33.95 dB | slow_hot_low_rppd | cmloop |
 | Common-mode loop phase margin | at least 60 deg | 75.1 deg | 69.6 deg | fast_cold | cmloop |
 | Follower supply loop gain | at least 30 dB | 55.3 dB | 43.3 dB | slow_hot_low_rppd | cmloop |
 | Follower supply phase margin | at least 60 deg | 84.8 deg | 72.9 deg | fast_cold | cmloop |
-| Start-up settling, 100 ns ramp of everything | at most 1000 ns | 0 ns | 0.84 ns | slow_hot | startup |
+| Start-up settling, 100 ns ramp of everything | at most 1000 ns | 0 ns | 0.85 ns | slow_hot | startup |
 | Start-up settling, VCMI and IREF 1 us after VCC | at most 1000 ns | 0 ns | 1.57 ns | slow_hot_low_rppd | startup |
 | Start-up settling, 10 us ramp of everything | at most 1000 ns | 0 ns | 0 ns | every corner | startup |
 | Model against transistors, HG gain at 5 GHz | at most 0.5 dB | not measured | | | |
@@ -53,7 +53,24 @@ The drawn blocks are also signed off on their own. `signoff run signoff/komra_co
 
 ### Crossings and the VCMI window
 
-`make crossings` runs the benches at the 64 crossings of the MOS, HBT, rppd and MIM corners, the two supply ends and the two temperature ends, and at VCMI 1.95 and 2.05 V at the four corners of the specification. `doc/records/crossings.txt` holds every figure. Every row of the ac and cmloop benches holds at VCMI 1.95 and 2.05 V, so the VCMI window is 1.95 to 2.05 V. Over the crossings, LG gain leaves its window at 13 crossings (5.94 to 10.03 dB), and LG S11 reaches -6.98 dB at one. These misses stand in `signoff/pending`, and `doc/design_notes.rst` records the four cures tried.
+`make crossings` runs the ac, cmloop and pulse benches at the 64 crossings of the MOS, HBT, rppd and MIM corners, the two supply ends and the two temperature ends, and at VCMI 1.95 and 2.05 V at the four corners of the specification. `doc/records/crossings.txt` holds every figure of its last run, on the drawn blocks with their wires sized for current. Every row of the ac and cmloop benches holds at VCMI 1.95 and 2.05 V, so the VCMI window is 1.95 to 2.05 V. The pulse bench gave its figures at VCMI 2.05 V and at 1.95 V at three of the four corners. Over the crossings, LG gain leaves its window at 13 crossings (5.93 to 10.01 dB), and the pulse bench stops with a timestep too small in the HG burst in 6 of its 72 runs. These stand in `signoff/pending`, and `doc/design_notes.rst` records the four LG cures tried. Every other row holds at every crossing that gave its figures.
+
+#### Budgets
+
+The plan set budgets inside the limits, to leave a reserve for the drawn blocks. This table gives the worst figure over the crossings of the same run, or over the five corners of the results table where a bench does not run at the crossings.
+
+| Quantity | Budget | Worst | Where | Budget met |
+|---|---|---|---|---|
+| Supply power, typical | at most 45 mW | 41.4 mW | tt | yes |
+| HG gain at 5 GHz | at least 14.5 dB | 14.17 dB | ss_wbb_lv_hot | no |
+| LG gain at 5 GHz | 6.5 to 8.5 dB | 5.93 to 10.01 dB | ff_wbb_lv_hot, ss_bww_hv_cold | no |
+| HG bandwidth | at least 11.5 GHz | 10.26 GHz | ss_wwb_lv_hot | no |
+| S11, 1 to 10 GHz | at most -8 dB | -7.12 dB (LG) | ff_bbw_hv_cold | no |
+| NF at 5 GHz | at most 4.5 dB | 3.62 dB | slow_hot_low_rppd | yes, at the five corners |
+| Offset sigma, upper 95 percent bound of 300 samples | at most 2 mV | 1.86 mV (LG) | slow_hot | yes |
+| Largest Vce | at most 1.45 V | 1.497 V | ss_bbw_hv_hot | no |
+| CM and supply loops | at least 33 dB and 63 deg | 33.26 dB, 66.1 deg | slow_hot at VCMI 2.05 V, ff_wwb_hv_cold | yes |
+| Whole CI run | at most 20 minutes | 20.4 minutes, with another run sharing the cores | `.ci/run` | no |
 
 ### Other records
 
