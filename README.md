@@ -70,7 +70,7 @@ The plan set budgets inside the limits, to leave a reserve for the drawn blocks.
 | Offset sigma, upper 95 percent bound of 300 samples | at most 2 mV | 1.86 mV (LG) | slow_hot | yes |
 | Largest Vce | at most 1.45 V | 1.497 V | ss_bbw_hv_hot | no |
 | CM and supply loops | at least 33 dB and 63 deg | 33.26 dB, 66.1 deg | slow_hot at VCMI 2.05 V, ff_wwb_hv_cold | yes |
-| Whole CI run | at most 20 minutes | 20.4 minutes, with another run sharing the cores | `.ci/run` | no |
+| Whole CI run | at most 20 minutes | 8.7 minutes | `.ci/run` on a clean clone | yes |
 
 ### Other records
 
