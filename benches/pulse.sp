@@ -30,15 +30,18 @@ VBHGX s5 0 sin(0 -0.894 1g 2315n)
 VTICK tick 0 pulse(0 1 2299.99n 1p 1p 1p 4p 60)
 RTICK tick 0 1k
 
-* time points every 5 ps through each burst
-* Gear integration alone stops with a timestep too small when the HG burst cuts pair devices
-* off against the clamps, and a short maximum step over the whole run takes eight minutes, so
-* these sources hold the step short only where the bursts are. A 10 ps tick still stopped at
-* tt with the drawn core.
-VTICKL tickl 0 pulse(0 1 1209n 1p 1p 1p 5p 1400)
-RTICKL tickl 0 1k
-VTICKH tickh 0 pulse(0 1 2309n 1p 1p 1p 5p 1400)
-RTICKH tickh 0 1k
+* time points through each burst
+* Drive a 1 pF load with a 30 GHz sine through each burst, cancelled after 7 ns like the bursts,
+* so that the truncation error control holds the step near 0.5 ps there. Breakpoint ticks did
+* this before, but in the HG burst, where pair devices saturate against the clamps, the step
+* after a tick corner now and then diverged, ngspice could not recover, and the run stopped
+* with a timestep too small. These sources are not connected to the circuit.
+VPACEL pacel 0 sin(0 1 30g 1209n)
+VPACELX pacelx pacel sin(0 -1 30g 1216n)
+CPACEL pacelx 0 1p
+VPACEH paceh 0 sin(0 1 30g 2309n)
+VPACEHX pacehx paceh sin(0 -1 30g 2316n)
+CPACEH pacehx 0 1p
 
 * loads
 RLP outp 0 1k

@@ -259,9 +259,16 @@ Pulse bench stopped in the HG burst on the drawn core
 -----------------------------------------------------
 
 With the drawn blocks and 135 ohm loads, the pulse bench stopped with "timestep too small" at
-tt inside the HG burst, where the burst cuts pair devices off. The breakpoint sources through
-both bursts now tick every 5 instead of every 10 ps, and the bench passes at the four CI
-corners.
+tt inside the HG burst, where the burst cuts pair devices off against the clamps. Breakpoint
+ticks every 5 instead of every 10 ps through both bursts let it pass at the five corners, but the
+crossings run still stopped in 6 of its 72 pulse runs. Each stop came on the step just after a
+tick, where one Newton attempt in a saturated pair device diverged and ngspice did not recover.
+More iterations, a smaller least step, other tolerances and denser ticks (2.5 ps) did not help.
+
+The deck now paces the step through each burst with a 30 GHz sine across 1 pF, unconnected to
+the circuit and cancelled after 7 ns like the bursts, so that the truncation error control holds
+the step near 0.5 ps with no breakpoint inside the burst. The figures at tt are unchanged, and the
+six crossings that stopped now run (``doc/records/crossings_pulse_reruns.txt``).
 
 Common-mode loop bench failed its operating point at two crossings
 ------------------------------------------------------------------

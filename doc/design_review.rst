@@ -74,8 +74,8 @@ What is still missed stands in ``signoff/pending``.
        puts up to 1.97 V across the input pair at zero current, which ``signoff/pending``
        lists.
      - startup bench, and the pulse bench in ``make crossings``, whose largest Vce is
-       1.497 V at ss_bbw_hv_hot. Six pulse runs of the crossings stop in the HG burst and
-       give no figure.
+       1.497 V at ss_bbw_hv_hot, with six of its runs in
+       ``doc/records/crossings_pulse_reruns.txt``.
    * - R9
      - A fast edge on the switch gate kicks the collector common mode and raises a follower Vce
        to 1.55 V.

@@ -53,7 +53,7 @@ The drawn blocks are also signed off on their own. `signoff run signoff/komra_co
 
 ### Crossings and the VCMI window
 
-`make crossings` runs the ac, cmloop and pulse benches at the 64 crossings of the MOS, HBT, rppd and MIM corners, the two supply ends and the two temperature ends, and at VCMI 1.95 and 2.05 V at the four corners of the specification. `doc/records/crossings.txt` holds every figure of its last run, on the drawn blocks with their wires sized for current. Every row of the ac and cmloop benches holds at VCMI 1.95 and 2.05 V, so the VCMI window is 1.95 to 2.05 V. The pulse bench gave its figures at VCMI 2.05 V and at 1.95 V at three of the four corners. Over the crossings, LG gain leaves its window at 13 crossings (5.93 to 10.01 dB), and the pulse bench stops with a timestep too small in the HG burst in 6 of its 72 runs. These stand in `signoff/pending`, and `doc/design_notes.rst` records the four LG cures tried. Every other row holds at every crossing that gave its figures.
+`make crossings` runs the ac, cmloop and pulse benches at the 64 crossings of the MOS, HBT, rppd and MIM corners, the two supply ends and the two temperature ends, and at VCMI 1.95 and 2.05 V at the four corners of the specification. `doc/records/crossings.txt` holds every figure of its last run, on the drawn blocks with their wires sized for current. Every row of the ac and cmloop benches holds at VCMI 1.95 and 2.05 V, so the VCMI window is 1.95 to 2.05 V. In that run the pulse bench stopped with a timestep too small in the HG burst in 6 of its 72 runs. The bench now paces its step through the bursts, and `doc/records/crossings_pulse_reruns.txt` holds those six runs with it, all of which meet every row. The other 66 pulse runs of the main record were made with the earlier deck, whose figures at tt are the same. Over the crossings, LG gain leaves its window at 13 crossings (5.93 to 10.01 dB). These stand in `signoff/pending`, and `doc/design_notes.rst` records the four LG cures tried. Every other row holds at every crossing.
 
 #### Budgets
 
