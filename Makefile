@@ -76,8 +76,8 @@ offset-groups:
 
 # DC current of every wire and cut of the drawn blocks against the kit's ratings
 wire-current: layout
-	OMP_NUM_THREADS=1 $(PYTHON) scripts/wire_current.py
+	OMP_NUM_THREADS=1 $(PYTHON) scripts/wire_current.py $(WIRE_RECORD)
 
 # Hold the wiring to its ratings in the test command, with the record kept in the build folder
-wire-check: layout
-	OMP_NUM_THREADS=1 $(PYTHON) scripts/wire_current.py --record build/wire_current.txt
+wire-check: WIRE_RECORD = --record build/wire_current.txt
+wire-check: wire-current
