@@ -3,7 +3,8 @@ Design notes
 
 Each entry below is a failure met while the first cut was designed, with its cause and the fix
 that went into the circuit or the benches. Figures are from ``signoff sim`` runs on the
-schematic.
+schematic, unless an entry names the drawn core or the drawn blocks, whose figures come from
+their extracted layouts.
 
 Low gain could not be reached with half the collector load
 ----------------------------------------------------------
