@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all tt test unit signoff clean layout lvs-klayout layout-png crossings offset-300 bad-inputs switch-sweep offset-groups wire-current wire-check
+.PHONY: all tt test unit signoff clean layout lvs-klayout layout-png crossings offset-300 bad-inputs switch-sweep offset-groups wire-current wire-check compression group-delay yield plots
 
 # Run the whole circuit at the typical corner and print the results
 # Keep the whole output of each run in a log first, because a pipe into head would hide the
@@ -52,6 +52,10 @@ lvs-klayout: layout
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py
 
+# Datasheet plots in doc/plots, from signoff sim runs at every corner and the model's records
+plots: layout
+	$(PYTHON) scripts/plots.py
+
 clean:
 	rm -rf build .pytest_cache
 	find . -name __pycache__ -type d -prune -exec rm -rf {} +
@@ -73,6 +77,16 @@ switch-sweep:
 
 offset-groups:
 	$(PYTHON) scripts/offset_groups.py
+
+# Records of the model, fitted at each corner by the model bench
+compression: layout
+	$(PYTHON) scripts/model_records.py compression --jobs $(JOBS)
+
+group-delay: layout
+	$(PYTHON) scripts/model_records.py group-delay --jobs $(JOBS)
+
+yield: layout
+	$(PYTHON) scripts/model_records.py yield --jobs $(JOBS)
 
 # DC current of every wire and cut of the drawn blocks against the kit's ratings
 wire-current: layout

@@ -1,4 +1,4 @@
-KOMRA noise figure at 5 GHz
+KOMRA noise figure
 * every block, then the top level, so that signoff can swap in the drawn blocks
 .include $ROOT/circuit/komra_core.sp
 .include $ROOT/circuit/komra_bias.sp
@@ -52,5 +52,17 @@ destroy all
 noise v(outp, outn) vsd lin 1 5g 5g 1
 setplot noise1
 print all > noise_parts.txt
+destroy all
+
+* gain and output noise from 1 to 20 GHz, on the same points
+* Sweep both in linear steps. A decade sweep of ac spreads its points evenly to end on the stop
+* frequency, while one of noise steps by exact fractions of a decade and ends below it.
+ac lin 39 1g 20g
+let outd = v(outp) - v(outn)
+wrdata noise_sweep_gain.txt outd
+destroy all
+noise v(outp, outn) vsd lin 39 1g 20g
+setplot noise1
+wrdata noise_sweep.txt onoise_spectrum
 .endc
 .end

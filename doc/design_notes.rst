@@ -279,3 +279,31 @@ timestep too small, so those crossings had no loop figures. The guesses left the
 the sense node of the follower supply at 0 V, where its sense and pass devices start fully on.
 ``benches/nodeset.sp`` and ``benches/cmloop.sp`` now set ``lssink``, ``regsink`` and, in the
 broken loop, ``passgate`` near their levels, and both crossings converge.
+
+Model fit put nVt below kT/q
+----------------------------
+
+The first fit of the pair's hybrid pi to its common-emitter admittances gave a gm of 0.198 S for
+3.68 mA, an nVt of 18.6 mV, with re at 4.6 ohm. The admittances alone do not part gm from re,
+since the low-frequency transfer sets only gm over 1 + gm re. The model bench now reads each
+device's own gm from its operating point (``@q...[gm]``), sums it over the instances and fits the
+rest. The pair then reads 0.128 S (an nVt of 28.8 mV) with re at 1.8 ohm, and the model's HG gain
+at 5 GHz lies within 0.02 dB of the transistors at tt.
+
+Self-heating bent the admittances below 1 GHz
+---------------------------------------------
+
+With the fit starting at 100 MHz the hybrid pi left 41 percent of error in the admittances. The
+kit's npn13G2 carries a thermal network, whose pole puts a positive imaginary part into y21 at
+100 MHz that no hybrid pi gives. The fit now starts at 1 GHz, above that pole, and the signal
+band starts there too.
+
+Large-signal solve lost its way at large drive
+----------------------------------------------
+
+The DC solve of both sides, with the pair's collector currents as unknowns, stopped at 3.5 dBm in
+LG at fast_cold, where one side of the pair turns off and its current was clipped at a floor.
+It also refused the rest point at slow_hot_low_rppd, because the solver reported no progress at a
+point whose residuals were already below 1e-15. The unknowns are now the pair's base-emitter
+voltages, which keep the currents smooth, a step that Newton cannot take is halved until it can,
+and a solve is judged by its residuals.

@@ -47,9 +47,11 @@ What is still missed stands in ``signoff/pending``.
      - Offset sigma comes to about 2 mV with 12 pair and 4 follower instances.
      - serious
      - 16 pair instances and 12 followers a side.
-     - offset_hg row (30 samples at tt and slow_hot), and the follower-only run in
-       ``doc/records/offset_groups.txt`` (0.44 mV in HG and 0.88 mV in LG at slow_hot), and
-       ``make offset-300`` (R26). The 2000-draw yield of the model is not built yet.
+     - offset_hg row (30 samples at tt and slow_hot), the follower-only run in
+       ``doc/records/offset_groups.txt`` (0.435 mV in HG and 0.771 mV in LG at slow_hot, on the
+       schematics), ``make offset-300`` (R26), and the model's 2000-draw yield in
+       ``doc/records/offset_yield.txt`` (1.42 mV in HG and 1.70 mV in LG at slow_hot, every draw
+       within 6 mV).
    * - R6
      - An overload switches the tail into one side and puts 1.75 V across its follower at
        fast_cold.
@@ -195,7 +197,7 @@ What is still missed stands in ``signoff/pending``.
      - minor
      - The pair is a checkerboard, ABAB over BABA, and the mirror about the axis maps side p
        onto side n.
-     - LVS of ``signoff/komra_core.toml``, ``make lvs-klayout``, and ``doc/layout_komra_core.png``.
+     - LVS of ``signoff/komra_core.toml``, ``make lvs-klayout``, and ``doc/plots/layout_komra_core.png``.
    * - R24
      - A dummy with c, b and e shorted keeps its substrate pin, which LVS may count.
      - minor

@@ -87,3 +87,63 @@ def noise_shares(total, devices, groups):
             raise ValueError(f"device {device} matches groups {found}")
         shares[found[0] if found else "other"] += 100 * density**2 / total**2
     return shares
+
+
+def kit_devices(subcircuits, cell, prefix=""):
+    """Return every kit device below cell by its instance path, such as xcore.xqn1, as (cell, element) pairs.
+
+    A kit device is an instance whose model is none of the subcircuits given.
+    """
+    if cell not in subcircuits:
+        raise ValueError(f"no subcircuit {cell}")
+    found = {}
+    for element in subcircuits[cell].instances:
+        path = prefix + element.name
+        if element.model in subcircuits:
+            found.update(kit_devices(subcircuits, element.model, path + "."))
+        else:
+            found[path] = (cell, element)
+    return found
+
+
+def device_owner(device, subcircuits, top_cell, bench_instance):
+    """Return the instance path below top_cell of the kit device that holds a noise device.
+
+    ngspice names a noise device TYPE.PATH.ELEMENT, such as q.xdut.xcore.xqn1.qnpn13g2, where
+    xdut is the bench's instance of top_cell. The answer is None for an element of the bench and
+    for a primitive element of a block, such as a resistor that extraction adds.
+    """
+    words = device.lower().split(".")
+    if len(words) < 3 or words[1] != bench_instance:
+        return None
+
+    # Walk down the instances to the first kit device
+    cell, path = top_cell, []
+    for word in words[2:-1]:
+        element = next((item for item in subcircuits[cell].instances if item.name == word), None)
+        if element is None:
+            raise ValueError(f"noise device {device} lies in instance {word}, which {cell} does not hold")
+        path.append(word)
+        if element.model not in subcircuits:
+            return ".".join(path)
+        cell = element.model
+    return None
+
+
+def group_shares(total, devices, group_of, groups):
+    """Return each group's share of the output noise power in percent, and the rest as 'other'.
+
+    group_of maps each device to one of groups, or to None for the rest.
+    """
+    if not total > 0:
+        raise ValueError("no output noise")
+    shares = {group: 0.0 for group in groups}
+    shares["other"] = 0.0
+    for device, density in devices.items():
+        if device not in group_of:
+            raise ValueError(f"device {device} has no group")
+        group = group_of[device]
+        if group is not None and group not in groups:
+            raise ValueError(f"device {device} is put in unknown group {group}")
+        shares[group or "other"] += 100 * density**2 / total**2
+    return shares

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYER_PROPERTIES = os.path.join(
     os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"
 )
+FOLDER = os.path.join(ROOT, "doc", "plots")
 WIDTH = 800
 
 
@@ -41,9 +42,10 @@ def main():
     if not layouts:
         print("no GDS in build/gds, run make layout first")
         return 1
+    os.makedirs(FOLDER, exist_ok=True)
     for gds in layouts:
         name = os.path.splitext(os.path.basename(gds))[0]
-        png = os.path.join(ROOT, "doc", "layout_%s.png" % name)
+        png = os.path.join(FOLDER, "layout_%s.png" % name)
         height = render(gds, png)
         print("drew %s into %s, %d x %d pixels, %d bytes" % (
             os.path.relpath(gds, ROOT), os.path.relpath(png, ROOT), WIDTH, height, os.path.getsize(png)))

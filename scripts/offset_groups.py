@@ -2,9 +2,11 @@
 
 import argparse
 import concurrent.futures
+import csv
 import os
 import pathlib
 import re
+import shlex
 import shutil
 import statistics
 import subprocess
@@ -12,8 +14,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SAMPLES = 30
+AGREEMENT_MV = 0.0005
 
-# Instances that keep their mismatch in each group, as CELL.INSTANCE patterns
+# Instances that keep their mismatch in each group, as CELL.INSTANCE patterns of the schematics
 GROUPS = {
     "all": r".*",
     "pair": r"komra_core\.xq[pn]\d",
@@ -21,8 +24,32 @@ GROUPS = {
     "collector loads": r"komra_core\.xrc",
     "feedback and switch": r"komra_core\.x(rf|ms)",
     "degeneration and peaking": r"komra_core\.x(re|ce)",
-    "bias, loop and supply": r"(komra_bias|komra_cmfb)\.|komra_output\.x(m|c)|komra_core\.x(m|qc|cg)",
+    "bias, loop and supply": r"(komra_bias|komra_cmfb)\.|komra_output\.x(m|c)|komra_core\.x(qc|mpu|mb|cg)",
 }
+
+
+def instances(text):
+    """Return every instance of the cells as CELL.INSTANCE, in lower case."""
+    cell, found = None, []
+    for line in text.splitlines():
+        opening = re.match(r"(?i)\.subckt\s+(\S+)", line)
+        if opening:
+            cell = opening.group(1).lower()
+        elif re.match(r"(?i)x", line):
+            found.append(f"{cell}.{line.split()[0].lower()}")
+    return found
+
+
+def check_groups(text):
+    """Stop unless every instance falls in exactly one group besides 'all'."""
+    problems = []
+    for name in instances(text):
+        groups = [group for group, keep in GROUPS.items() if group != "all" and re.match(keep, name)]
+        if len(groups) != 1:
+            problems.append(f"{name} in {len(groups)} groups {groups}")
+    empty = [group for group, keep in GROUPS.items() if not any(re.match(keep, name) for name in instances(text))]
+    if problems or empty:
+        raise SystemExit("the groups do not fit the cells: " + "; ".join(problems + [f"no instance in {group}" for group in empty]))
 
 
 def quiet_cells(text, keep):
@@ -39,65 +66,103 @@ def quiet_cells(text, keep):
 
 
 def run_sample(source, folder, cells, seed, init):
-    """Run one seed of the offset deck with the given cells and return its two offsets in mV."""
+    """Run one seed of the offset deck with the given cells, and return its two offsets in mV or a failure text."""
     folder.mkdir(parents=True, exist_ok=True)
     deck, count = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", (source / "run.sp").read_text())
     if count != 1:
-        raise SystemExit(f"{source / 'run.sp'} has no seed option")
+        return f"{source / 'run.sp'} has no seed option"
     (folder / "run.sp").write_text(deck)
     (folder / "cells.spice").write_text(cells)
     shutil.copy(init, folder / ".spiceinit")
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode or re.search(r"(?mi)^\s*error", run.stdout + run.stderr):
-        raise SystemExit(f"ngspice failed in {folder}")
+        return f"ngspice failed, log {(folder / 'run.log').relative_to(ROOT)}"
     post = subprocess.run(
         [sys.executable, "-m", "komra.post_offset"], cwd=ROOT, capture_output=True, text=True,
         env={**os.environ, "SIGNOFF_DIR": str(folder)},
     )
-    if post.returncode:
-        raise SystemExit(f"the offset post script failed in {folder}:\n{post.stderr}")
-    return [float(re.search(rf"(?m)^offset_{name}_mv = (\S+)", post.stdout)[1]) for name in ("hg", "lg")]
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    found = [re.search(rf"(?m)^offset_{name}_mv = (\S+)$", post.stdout) for name in ("hg", "lg")]
+    if post.returncode or not all(found):
+        return f"the offset post script failed, log {(folder / 'post.log').relative_to(ROOT)}"
+    return [float(match[1]) for match in found]
+
+
+def signoff_sigmas(folder, corner):
+    """Return signoff's sigma in mV of each offset row over its samples at the corner."""
+    sigmas = {}
+    with open(folder / "spec/values.csv") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] in ("offset_hg", "offset_lg") and row["where"] == f"{corner}, sigma of {SAMPLES} samples":
+                sigmas[row["row"][-2:]] = float(row["value"])
+    if sorted(sigmas) != ["hg", "lg"]:
+        raise SystemExit(f"{folder / 'spec/values.csv'} gives no sigma of {SAMPLES} samples at {corner} for both ranges")
+    return sigmas
 
 
 def main():
     parser = argparse.ArgumentParser(description="Offset sigma with mismatch on one device group at a time")
     parser.add_argument("--corners", default="tt,slow_hot")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--out", default="doc/records/offset_groups.txt")
     arguments = parser.parse_args()
+    command = shlex.join(["python3", "scripts/offset_groups.py"] + sys.argv[1:])
 
     lines = [
-        "# generated by scripts/offset_groups.py (make offset-groups), schematic, offset bench",
+        "# generated by scripts/offset_groups.py (make offset-groups), schematics of every block, offset bench",
+        f"# command: {command}",
         f"# sigma of {SAMPLES} fixed seeds in mV, mismatch kept on one group and set off (mm_ok=0) on all others",
+        "# The drawn blocks are extracted for capacitance only, which does not move a DC offset, so the runs use the schematics.",
+        "# The group all reruns the seeds of signoff's own samples and must give signoff's sigma.",
         "corner     group                      hg_sigma_mv  lg_sigma_mv",
     ]
+    failures = []
     for corner in arguments.corners.split(","):
-        # Let signoff write the sample decks of the corner
-        print(f"writing the offset samples at {corner} with signoff sim")
-        command = ["signoff", "sim", "signoff/komra.toml", "offset", "--corner", corner, "-j", str(arguments.jobs)]
-        if subprocess.run(command, cwd=ROOT, capture_output=True).returncode:
-            raise SystemExit(f"{' '.join(command)} failed")
-        spec = ROOT / "build/signoff/komra.sim.offset/spec/offset"
-        init = ROOT / "build/signoff/komra.sim.offset/spice/.spiceinit"
-        source = spec / f"{corner}_sample_1"
+        # Let signoff write and run the sample decks of the corner
+        out = ROOT / "build/offset_groups" / f"signoff_{corner}"
+        sim = ["signoff", "sim", "signoff/komra.toml", "offset", "--corner", corner, "--schematic",
+               "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
+        print(f"running {shlex.join(sim)}", flush=True)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        finished = subprocess.run(sim, cwd=ROOT, capture_output=True, text=True)
+        (out.parent / f"signoff_{corner}.log").write_text(finished.stdout + finished.stderr)
+        # signoff sim exits 1 when a row is missed, which is a result here
+        if finished.returncode not in (0, 1):
+            raise SystemExit(f"{shlex.join(sim)} exited with {finished.returncode}:\n{finished.stdout}{finished.stderr}")
+        reference = signoff_sigmas(out, corner)
+        source = out / "spec/offset" / f"{corner}_sample_1"
         cells = (source / "cells.spice").read_text()
+        check_groups(cells)
 
         # Rerun every seed for each group, one folder a run
         for group, keep in GROUPS.items():
-            print(f"running {SAMPLES} seeds at {corner} with mismatch on {group}")
-            base = ROOT / "build/offset_groups" / corner / group.replace(" ", "_")
+            print(f"running {SAMPLES} seeds at {corner} with mismatch on {group}", flush=True)
+            base = ROOT / "build/offset_groups" / corner / group.replace(" ", "_").replace(",", "")
             quiet = quiet_cells(cells, keep)
+            init = out / "spice/.spiceinit"
             with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
                 results = list(pool.map(
                     lambda seed: run_sample(source, base / f"seed_{seed}", quiet, seed, init), range(1, SAMPLES + 1)
                 ))
-            hg, lg = (statistics.stdev(values) for values in zip(*results))
-            line = f"{corner:10s} {group:26s} {hg:11.3f}  {lg:11.3f}"
-            print(line)
+            failed = [(seed, result) for seed, result in enumerate(results, start=1) if isinstance(result, str)]
+            if failed:
+                line = f"{corner:10s} {group:26s} failed at seeds {', '.join(str(seed) for seed, _ in failed)}: {failed[0][1]}"
+                failures.append(line)
+            else:
+                hg, lg = (statistics.stdev(values) for values in zip(*results))
+                line = f"{corner:10s} {group:26s} {hg:11.3f}  {lg:11.3f}"
+
+                # Check the full mismatch against signoff's own sigma of the same seeds
+                if group == "all" and max(abs(hg - reference["hg"]), abs(lg - reference["lg"])) > AGREEMENT_MV:
+                    line += f"  differs from signoff's {reference['hg']:.3f} and {reference['lg']:.3f}"
+                    failures.append(line)
+            print(line, flush=True)
             lines.append(line)
     (ROOT / arguments.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {arguments.out}")
+    if failures:
+        raise SystemExit(f"{len(failures)} groups failed:\n" + "\n".join(failures))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TIMEOUT_S = 3600
 
-FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
+FIGURE_LINE = re.compile(r"^(\S+) (\S+)((?: [^\s:]+=[^\s:]+)*): (.*)$")
 FIGURE_ITEM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 NETLIST_LINE = re.compile(r"^Not a sign-off\. (.*?); runs in ", re.MULTILINE)
 
@@ -24,27 +24,32 @@ NETLIST_TEXT = [
 
 
 def read_figures(bench, corner, output):
-    """Return the figures of the first line that signoff sim prints, as text by name."""
+    """Return the figures of the first line that signoff sim prints, as text by name.
+
+    The line names the bench and the corner, then any parameters given with --at.
+    """
     lines = output.splitlines()
     match = FIGURE_LINE.match(lines[0]) if lines else None
     if not match or match.group(1) != bench or match.group(2) != corner:
         raise ValueError(f"no figure line for {bench} at {corner}")
     figures = {}
-    for item in match.group(3).split(", "):
+    for item in match.group(4).split(", "):
         found = FIGURE_ITEM.match(item)
         if not found:
-            raise ValueError(f"figure line reads {match.group(3)}")
+            raise ValueError(f"figure line reads {match.group(4)}")
         figures[found.group(1)] = found.group(2)
     return figures
 
 
-def simulate(config, bench, corner, out, schematic=False):
+def simulate(config, bench, corner, out, schematic=False, at=()):
     """Run one bench at one corner in its own folder, and return the finished process and facts of the run.
 
-    The facts are the seconds taken, the netlists that signoff names, the log file, and a failure
-    text when the run timed out.
+    at holds parameters as NAME=VALUE, one --at each. The facts are the seconds taken, the
+    netlists that signoff names, the log file, and a failure text when the run timed out.
     """
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", "1"] + ["--schematic"] * schematic
+    for item in at:
+        command += ["--at", item]
     facts = {"seconds": 0.0, "netlist": "", "log": None, "failure": None}
     started = time.monotonic()
     try:

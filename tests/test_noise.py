@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from komra.noise import BOLTZMANN, noise_figure_db, noise_shares, read_noise_parts
+from komra.netlist import read_subcircuits
+from komra.noise import BOLTZMANN, device_owner, group_shares, kit_devices, noise_figure_db, noise_shares, read_noise_parts
 
 T0 = 290.0
 
@@ -109,3 +110,69 @@ def test_noise_parts_garbled(tmp_path, text):
 def test_noise_parts_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_noise_parts(tmp_path / "none.txt")
+
+
+NESTED = """
+.subckt top a b
+xleft a m half
+xright m b half
+rfloat0 m 0 1e15
+.ends top
+.subckt half p q
+xr p q gnd rppd w=1u l=1u
+xq p q q gnd npn13g2 nx=1
+.ends half
+"""
+
+
+def test_kit_devices_below_nested_cells():
+    print("checking the instance paths of kit devices two levels down")
+    devices = kit_devices(read_subcircuits(NESTED), "top")
+    assert sorted(devices) == ["xleft.xq", "xleft.xr", "xright.xq", "xright.xr"]
+    assert devices["xright.xr"][0] == "half"
+    assert devices["xright.xr"][1].nodes == ["p", "q", "gnd"]
+
+
+def test_kit_devices_of_a_missing_cell_fail():
+    with pytest.raises(ValueError):
+        kit_devices(read_subcircuits(NESTED), "missing_cell")
+
+
+@pytest.mark.parametrize(
+    "device, owner",
+    [
+        ("n.xdut.xright.xr.nr1", "xright.xr"),
+        ("q.xdut.xleft.xq.qnpn13g2", "xleft.xq"),
+        ("r.xdut.xleft.xq.rsub", "xleft.xq"),
+        ("r.xdut.rfloat0", None),
+        ("rbench", None),
+        ("r.xother.xleft.xr.nr1", None),
+    ],
+)
+def test_device_owner(device, owner):
+    assert device_owner(device, read_subcircuits(NESTED), "top", "xdut") == owner
+
+
+@pytest.mark.parametrize("device", ["n.xdut.xmiddle.xr.nr1", "n.xdut.xleft.xgone.nr1"])
+def test_device_in_a_missing_instance_fails(device):
+    with pytest.raises(ValueError):
+        device_owner(device, read_subcircuits(NESTED), "top", "xdut")
+
+
+def test_group_shares_in_either_order():
+    print("checking group shares with unequal powers in both orders")
+    devices = {"a1": 1.0, "a2": 1.0, "b": 2.0, "c": 1.0}
+    shares = group_shares(math.sqrt(7), devices, {"a1": "a", "a2": "a", "b": "b", "c": None}, ["a", "b"])
+    assert shares == pytest.approx({"a": 200 / 7, "b": 400 / 7, "other": 100 / 7})
+    shares = group_shares(math.sqrt(7), devices, {"a1": "b", "a2": "b", "b": "a", "c": None}, ["a", "b"])
+    assert shares == pytest.approx({"a": 400 / 7, "b": 200 / 7, "other": 100 / 7})
+
+
+@pytest.mark.parametrize(
+    "total, group_of",
+    [(0.0, {"r1": "a"}), (1.0, {}), (1.0, {"r1": "z"})],
+    ids=["no-noise", "device-without-group", "unknown-group"],
+)
+def test_group_shares_refuse_bad_input(total, group_of):
+    with pytest.raises(ValueError):
+        group_shares(total, {"r1": 1.0}, group_of, ["a"])

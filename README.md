@@ -45,9 +45,11 @@ The figures below come from one whole `signoff run signoff/komra.toml`, made by 
 | Start-up settling, 100 ns ramp of everything | at most 1000 ns | 0 ns | 0.85 ns | slow_hot | startup |
 | Start-up settling, VCMI and IREF 1 us after VCC | at most 1000 ns | 0 ns | 1.57 ns | slow_hot_low_rppd | startup |
 | Start-up settling, 10 us ramp of everything | at most 1000 ns | 0 ns | 0 ns | every corner | startup |
-| Model against transistors, HG gain at 5 GHz | at most 0.5 dB | not measured | | | |
+| Model against transistors, HG gain at 5 GHz | at most 0.5 dB | 0.019 dB | 0.023 dB | slow_cold | model |
+| Input 1 dB compression at 5 GHz, LG, stretch | at least -20 dBm | -8.54 dBm | -11.58 dBm | slow_hot | model |
+| Group delay variation from 1 to 10 GHz, stretch | at most 20 ps | 3.88 ps | 5.14 ps | slow_cold | model |
 
-The model row is not measured, because the Python model is not built yet. `signoff/pending` lists it with every other part not met or not built yet. The offset of the low range, the two loops of the follower supply, the gate edge and the two delayed start-up sequences are rows of the project's own, in `signoff/komra.toml`. The others are the locked rows of the specification.
+The last three rows come from the Python model, fitted at each corner by the model bench on the same netlists (see Model). The two stretch rows are printed and gate nothing. `doc/datasheet.rst` gives every row with its source and the plots of the main curves. The offset of the low range, the two loops of the follower supply, the gate edge and the two delayed start-up sequences are rows of the project's own, in `signoff/komra.toml`. The others are the locked rows of the specification.
 
 The drawn blocks are also signed off on their own. `signoff run signoff/komra_core.toml` judges the HG bandwidth on the extracted core, and `signoff run signoff/komra_bias.toml` the common-mode phase margin on the extracted bias. Both end SIGNOFF PASS, with zero DRC errors and an LVS match.
 
@@ -79,8 +81,11 @@ The plan set budgets inside the limits, to leave a reserve for the drawn blocks.
 | `doc/records/offset_300.txt` | `make offset-300` | Offset sigma of 300 samples at slow_hot on the schematics. The upper 95 percent bounds are 1.58 mV in HG and 1.86 mV in LG |
 | `doc/records/bad_inputs.txt` | `make bad-inputs` | VCMI at 0 V or open, IREF open, HG open and HG toggled in a burst, on the schematics. Every case recovers, and four runs put more than 1.5 V across one npn13G2 |
 | `doc/records/lvs_klayout.txt` | `make lvs-klayout` | Verdict of the kit's own KLayout LVS deck on both drawn blocks |
-| `doc/records/switch_sweep.txt` | `make switch-sweep` | LG switch width against HG bandwidth and LG gain |
-| `doc/records/offset_groups.txt` | `make offset-groups` | Offset sigma with mismatch on one device group at a time |
+| `doc/records/switch_sweep.txt` | `make switch-sweep` | LG switch width against HG bandwidth and LG gain at slow_cold, on the schematics |
+| `doc/records/offset_groups.txt` | `make offset-groups` | Offset sigma with mismatch on one device group at a time, on the schematics |
+| `doc/records/compression.txt` | `make compression` | Input 1 dB compression at 5 GHz of the model in both ranges at the five corners, with three points of each curve run as transistor transients of the whole circuit. The model lies within 0.30 dB of the transistors up to 1 dB of compression, and within 0.7 dB at 6 dB beyond it |
+| `doc/records/group_delay.txt` | `make group-delay` | Group delay from 1 to 10 GHz of the model beside the transistors' ac run, in both ranges at the five corners. The variations agree within 0.13 ps |
+| `doc/records/offset_yield.txt` | `make yield` | Offset of 2000 model draws in both ranges at tt and slow_hot. The sigma is 1.23 to 1.70 mV, and every draw lies within 6 mV |
 | `doc/records/wire_current.txt` | `make wire-current` | DC current of every wire piece, cut group and MOS contact strip of the drawn blocks at every corner, against the ratings of the SG13G2 Process Specification, section 2.15 |
 
 ## Pins
@@ -123,7 +128,7 @@ komra_core and komra_bias are drawn by the klayout.db scripts `layout/komra_core
 
 The wires that carry DC current are sized for the currents at fast_cold, the corner of the largest currents, within the kit's ratings. In the core each collector runs from its load on a Metal5 line over the Metal3 line and down a tapered Metal5 trunk over the Metal4 trunk, and the tail spine and the supply bus are widened. In the bias the ground line is widened. `make wire-current` judges every wire piece and cut group of both blocks at every corner and writes `doc/records/wire_current.txt`.
 
-`doc/layout_komra_core.png` and `doc/layout_komra_bias.png` show the two layouts (`make layout-png`). komra_output and komra_cmfb are not drawn yet.
+`doc/plots/layout_komra_core.png` and `doc/plots/layout_komra_bias.png` show the two layouts (`make layout-png`, or `make plots` with the other plots). komra_output and komra_cmfb are not drawn yet.
 
 ## Set-up and test
 
@@ -147,7 +152,7 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 | `make` | Runs every bench at tt on the whole circuit and prints the results tables |
 | `make test` | Known-answer tests, the wire current check, then `signoff run` on every configuration |
 | `make layout` | Draws the layouts into `build/gds` |
-| `make layout-png` | Draws the layout pictures in `doc/` |
+| `make layout-png` | Draws the layout pictures in `doc/plots/` |
 | `make lvs-klayout` | Runs the kit's KLayout LVS deck on both drawn blocks |
 | `make crossings` | Runs the ac, cmloop and pulse benches at every crossing and VCMI end |
 | `make offset-300` | Runs 300 offset samples at slow_hot |
@@ -155,6 +160,10 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 | `make switch-sweep` | Sweeps the LG switch width |
 | `make offset-groups` | Runs the offset with mismatch on one device group at a time |
 | `make wire-current` | Judges the DC current of every wire and cut of the drawn blocks against the kit's ratings |
+| `make compression` | Sweeps the model's compression at every corner and checks three points of each curve on the transistors |
+| `make group-delay` | Sets the model's group delay beside the transistors' at every corner |
+| `make yield` | Draws the offset of the model 2000 times at tt and slow_hot |
+| `make plots` | Draws the datasheet's plots in `doc/plots/` from runs at every corner and from the model's records |
 | `make clean` | Removes the build folder |
 
 The records go to `doc/records/`. While you design, run one bench at one corner with `signoff sim signoff/komra.toml BENCH --corner tt`.
@@ -172,8 +181,30 @@ Each bench in `benches/` is a plain ngspice deck. It drives the inputs through 5
 | offset | DC sweeps outward from zero in both ranges, 30 fixed-seed mismatch samples | input-referred offset of each range |
 | pulse | transient with a 20 ps pulse in each range, both range changes and a 0 dBm burst in each range | pulse gain, rise time, largest Vce of all 77 npn13G2, supply power, gate edge |
 | startup | transients of three start-up sequences in both ranges (see Start-up) | settling time of the collector common mode after each sequence, and the largest Vce as a note |
+| model | command bench `komra/model_bench.py`, see Model | the model's error on HG gain at 5 GHz, LG compression and group delay variation, with the model's other figures beside the transistors' |
+
+The noise bench also sweeps the noise figure from 1 to 20 GHz for the datasheet plot. `scripts/records.toml` adds the compression bench (`benches/compression.sp`), a 40 ns transient of the whole circuit with a 5 GHz sine of a given available power in either range, which `make compression` runs outside CI.
 
 Every bench that starts from an operating point includes `benches/nodeset.sp`, which sets each bias node and each npn13G2 emitter near its expected value. The kit's self-heating VBIC can otherwise stall ngspice's operating point. The pulse and startup benches take the collector and emitter nets of every npn13G2 from `benches/terminals.sp`. `tests/test_nodeset.py` fails when either list falls out of step with the circuit.
+
+## Model
+
+`komra/model.py` models one half of the stage in each range, at small and at large signal. At small signal it is a nodal half circuit from the input pin to the output pin: the pair and the followers as hybrid pi (gm, rpi, Cpi, Cmu, rb, re, ro and the collector-substrate capacitance), the emitter resistors with their peaking capacitors, the loads, the HG feedback, the LG legs with the switch's on-resistance or off capacitance, the loading of the sense resistors, clamps and sinks, and the wire capacitance of the netlists, with each capacitance between the two sides folded onto one half. scikit-rf turns the half circuit into a two-port, loads it with 1 kohm in parallel with 100 fF, and gives the transducer gain, S11 and group delay. The noise figure sums the thermal and shot noise of every part at the output. At large signal it solves both sides at DC, with exponential pair, follower and clamp devices, for each point of a 5 GHz sine, and scales the fundamental by the small-signal gain at 5 GHz. The offset comes from the DC solve's sensitivity to a shift in each pair and follower base and each load.
+
+The model bench, `komra/model_bench.py`, takes every parameter from simulations at the corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so a change in a block moves the model. It runs the whole circuit at its operating point in both ranges, places each kit device of the leaf blocks by the nets it joins, and then simulates each device alone, its terminals held at the voltages of the whole circuit, exciting one terminal at a time from 100 MHz to 100 GHz. It fits the hybrid pi from 1 GHz up, with gm from each device's operating point, and reads the wire capacitors from the netlist. 200 fixed-seed mismatch copies of a pair device, a follower device and a load give the spreads of the offset. The bench also runs the whole circuit at 5 GHz in HG for `s21_err_db`, writes the fitted parameters to `model.json` in its run folder, and exits non-zero when any simulation or fit fails. `tests/test_model.py` holds its known-answer tests.
+
+| Figure, model against transistors | tt | Largest difference over the five corners |
+|---|---|---|
+| HG gain at 5 GHz | 16.481 against 16.462 dB | 0.023 dB, slow_cold |
+| LG gain at 5 GHz | 8.193 against 8.188 dB | 0.010 dB, slow_hot |
+| Group delay variation, 1 to 10 GHz | 1.54 against 1.60 ps (HG) | 0.13 ps, fast_cold HG |
+| HG bandwidth | 14.10 against 14.06 GHz | 0.07 GHz, fast_cold |
+| Largest S11 from 1 to 10 GHz, HG | -11.96 against -11.46 dB | 0.50 dB, tt |
+| Largest S11 from 1 to 10 GHz, LG | -10.46 against -10.51 dB | 0.06 dB, fast_cold |
+| Noise figure at 5 GHz, HG | 2.42 against 2.58 dB | 0.26 dB, slow_cold |
+| Offset sigma, against 30 samples | 1.26 against 1.33 mV (HG) | 0.09 mV, slow_hot LG |
+
+The figures of both columns come from the model bench and the benches of the whole `signoff run signoff/komra.toml` of the results table. The model reads S11 in HG up to 0.5 dB lower and the noise figure up to 0.26 dB lower than the transistors.
 
 ## Documents
 
