@@ -143,9 +143,17 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 
 | Configuration | Cells | What it judges |
 |---|---|---|
-| `signoff/komra.toml` | all four leaf blocks, with komra_core and komra_bias drawn | Every row of the specification and of the project, at five corners, and the planted fault that swaps the OTA inputs |
+| `signoff/komra.toml` | all four leaf blocks, with komra_core and komra_bias drawn | Every row of the specification and of the project, at five corners, the model bench, and the planted faults that swap the OTA inputs and draw the sense resistors ten times too short |
 | `signoff/komra_core.toml` | komra_core | DRC, LVS, extraction and HG bandwidth of the drawn core, and the planted layout fault that lands an HG feedback resistor on the wrong base |
 | `signoff/komra_bias.toml` | komra_bias | DRC, LVS, extraction and common-mode phase margin of the drawn bias |
+
+`signoff run` applies each planted fault to a copy of the project and holds that its row fails there. Each patch in `tests/faults/` begins by saying that it is a deliberate test bug.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| `cmfb_inputs_swapped.patch` | The two inputs of the common-mode OTA are swapped, so the loop latches | cm_loop_gain, on the cmloop bench of `signoff/komra.toml` |
+| `sense_resistor_short.patch` | The two sense resistors of komra_cmfb are 0.95 um long in place of 9.5 um, near 500 ohm each. HG gain falls to 13.64 dB at slow_hot_low_rppd, and at tt the model's HG gain falls from 16.48 to 15.88 dB with the transistors' (`signoff sim` of the ac and model benches on a copy with the patch applied) | gain_hg, on the ac bench of `signoff/komra.toml` |
+| `core_feedback_wrong_base.patch` | The drawn core lands each side's HG feedback resistor on the other side's base | lvs of `signoff/komra_core.toml` |
 
 | Command | What it does |
 |---|---|
