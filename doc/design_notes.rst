@@ -269,7 +269,9 @@ More iterations, a smaller least step, other tolerances and denser ticks (2.5 ps
 The deck now paces the step through each burst with a 30 GHz sine across 1 pF, unconnected to
 the circuit and cancelled after 7 ns like the bursts, so that the truncation error control holds
 the step near 0.5 ps with no breakpoint inside the burst. The figures at tt are unchanged, and the
-six crossings that stopped now run (``doc/records/crossings_pulse_reruns.txt``).
+six crossings that stopped now run (``doc/records/crossings_pulse_reruns.txt``). The same pacing
+in the bad-input deck of the HG burst (``benches/bad/hg_burst.sp``) stopped it at slow_hot as the
+burst began, so that deck keeps its ticks every 20 ps, with which it runs at every corner.
 
 Common-mode loop bench failed its operating point at two crossings
 ------------------------------------------------------------------
