@@ -27,9 +27,9 @@ VHG hg 0 {vdd}
 * blocks wired as in the top level komra, with steer split into steera (komra_cmfb) and
 * steerb (komra_bias), and regsink split from passgate, the pass device gate
 Xcore inp inn colp coln tail hg vcc 0 komra_core
-Xout colp coln outp outn vcmi lssink regsink passgate vcc 0 komra_output
+Xout colp coln outp outn ccm lssink regsink passgate vcc 0 komra_output
 Xbias iref steerb tail outp outn otatail lssink regsink vcc 0 komra_bias
-Xcmfb colp coln vcmi steera otatail vcc 0 komra_cmfb
+Xcmfb colp coln vcmi ccm steera otatail vcc 0 komra_cmfb
 
 * breaks, closed at DC
 VINJ steerb steera dc 0 ac 1
@@ -41,7 +41,7 @@ ISUP 0 passgate dc 0 ac 0
 .nodeset v(colp)={vcmi} v(coln)={vcmi} v(inp)={vcmi} v(inn)={vcmi}
 .nodeset v(tail)={vcmi-0.85} v(outp)={vcmi-0.85} v(outn)={vcmi-0.85}
 .nodeset v(iref)=1.0 v(steerb)=1.0 v(xout.vfc)={vcmi+0.14}
-.nodeset v(xcmfb.cm)={vcmi} v(xcmfb.out)={vdd-0.8} v(xcmfb.d1)={vdd-0.8} v(otatail)={vcmi-0.95}
+.nodeset v(ccm)={vcmi} v(xcmfb.out)={vdd-0.8} v(xcmfb.d1)={vdd-0.8} v(otatail)={vcmi-0.95}
 .nodeset v(lssink)={vcmi-1.1} v(regsink)={vcmi-1.0} v(passgate)={vcmi-1.0}
 .nodeset v(xcore.ep1)={vcmi-0.8} v(xcore.en1)={vcmi-0.8} v(xcore.ep2)={vcmi-0.8} v(xcore.en2)={vcmi-0.8} v(xcore.ep3)={vcmi-0.8} v(xcore.en3)={vcmi-0.8} v(xcore.ep4)={vcmi-0.8} v(xcore.en4)={vcmi-0.8}
 .nodeset v(xcore.ep5)={vcmi-0.8} v(xcore.en5)={vcmi-0.8} v(xcore.ep6)={vcmi-0.8} v(xcore.en6)={vcmi-0.8} v(xcore.ep7)={vcmi-0.8} v(xcore.en7)={vcmi-0.8} v(xcore.ep8)={vcmi-0.8} v(xcore.en8)={vcmi-0.8}

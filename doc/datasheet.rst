@@ -20,7 +20,8 @@ parallel. A MIM capacitor across the emitters of each device pair bypasses the e
 degeneration at high frequency and extends the bandwidth.
 
 Emitter followers drive the outputs. Their collectors take their supply from a node that a
-flipped follower holds near VCMI plus 0.14 V, which keeps their Vce low under overload. A
+flipped follower holds near the sensed collector common mode plus 0.14 V, which keeps their Vce
+low under overload and when VCMI is lost. A
 degenerated npn13G2 mirror biases everything from the reference current. A five-transistor
 sg13_hv OTA compares the sensed collector common mode with VCMI and steers the tail current,
 so the collectors sit at VCMI and the outputs one Vbe below it.
@@ -294,7 +295,7 @@ gating nothing.
    * - vce_max
      - Largest Vce of any npn13G2, overload included
      - at most 1.5 V
-     - 1.362 V
+     - 1.364 V
      - 1.442 V
      - slow_cold
      - extracted
@@ -334,8 +335,8 @@ gating nothing.
    * - cm_phase_margin
      - Common-mode loop phase margin
      - at least 60 deg
-     - 75.1 deg
-     - 69.6 deg
+     - 73.4 deg
+     - 67.4 deg
      - fast_cold
      - extracted
      - cmloop
@@ -343,7 +344,7 @@ gating nothing.
      - Settling after a 100 ns ramp of everything
      - at most 1000 ns
      - 0 ns
-     - 0.85 ns
+     - 1.03 ns
      - slow_hot
      - extracted
      - startup
@@ -383,7 +384,7 @@ gating nothing.
      - Follower supply loop gain, both ranges
      - at least 30 dB
      - 55.3 dB
-     - 43.3 dB
+     - 43.2 dB
      - slow_hot_low_rppd
      - extracted
      - cmloop
@@ -391,7 +392,7 @@ gating nothing.
      - Follower supply loop phase margin, both ranges
      - at least 60 deg
      - 84.8 deg
-     - 72.9 deg
+     - 73.1 deg
      - fast_cold
      - extracted
      - cmloop
@@ -399,7 +400,7 @@ gating nothing.
      - Settling with VCMI and IREF 1 us after VCC
      - at most 1000 ns
      - 0 ns
-     - 1.57 ns
+     - 1.45 ns
      - slow_hot_low_rppd
      - extracted
      - startup
@@ -522,11 +523,8 @@ of the operating conditions. The LG gain leaves its window at 13 crossings. Twel
 ss MOS at 2.625 V, where the gain is too high, and one is ff_wbb_lv_hot, where it is too low.
 These stand in ``signoff/pending``. Every other row holds at every crossing.
 
-In that run the pulse bench stopped with a timestep too small in 6 of its 72 runs. The bench
-now paces its time step through the bursts, and ``doc/records/crossings_pulse_reruns.txt``
-holds those six runs with the new deck, which meet every row. The other 66 pulse runs were made
-with the earlier deck, whose figures at tt are the same. The table gives the worst figure of
-each row over both records. A crossing is named by its MOS corner, then the HBT, rppd and MIM
+Every one of the 216 runs of that record gave its figures. The table gives the worst figure of
+each row over the record. A crossing is named by its MOS corner, then the HBT, rppd and MIM
 corners (w for wcs, b for bcs), the supply (lv for 2.375 V, hv for 2.625 V) and the
 temperature. A corner of the specification with a VCMI suffix has VCMI at 1.95 or 2.05 V.
 
@@ -576,15 +574,15 @@ temperature. A corner of the specification with a VCMI suffix has VCMI at 1.95 o
      - slow_hot_vcmi2v05
    * - cm_phase_margin
      - at least 60 deg
-     - 66.07 deg
+     - 63.38 deg
      - ff_wwb_hv_cold
    * - supply_loop_gain
      - at least 30 dB
-     - 40.34 dB
+     - 40.35 dB
      - slow_hot_vcmi2v05
    * - supply_phase_margin
      - at least 60 deg
-     - 69.48 deg
+     - 69.74 deg
      - fast_cold_vcmi1v95
    * - power
      - at most 75 mW
@@ -611,11 +609,11 @@ Bad inputs
 ----------
 
 ``make bad-inputs`` runs a short transient of the whole circuit for each of five faults at the
-four corners of the specification, on the schematics of all four blocks.
-``doc/records/bad_inputs.txt`` holds the record. The faults are VCMI at 0 V, VCMI open, IREF
-open and HG open for 1 us each, and HG low for 60 ns within a 0 dBm burst. Every case
-recovers, the slowest within 46.5 ns (VCMI at 0 V at slow_hot), against the 2000 ns that the
-record allows. Four runs put more than 1.5 V across one npn13G2.
+five corners, on the schematics of all four blocks. ``doc/records/bad_inputs.txt`` holds the
+record. The faults are VCMI at 0 V, VCMI open, IREF open and HG open for 1 us each, and HG low
+for 60 ns within a 0 dBm burst. Every case recovers, the slowest within 46.4 ns (VCMI at 0 V at
+slow_hot), against the 2000 ns that the record allows. With VCMI at 0 V no npn13G2 sees more
+than 1.434 V. Two runs put more than 1.5 V across one npn13G2.
 
 .. list-table::
    :header-rows: 1
@@ -625,14 +623,6 @@ record allows. Four runs put more than 1.5 V across one npn13G2.
      - Corner
      - Largest Vce
      - Device
-   * - VCMI at 0 V
-     - slow_hot
-     - 1.506 V
-     - follower xout.xqfn1
-   * - VCMI at 0 V
-     - slow_cold
-     - 1.627 V
-     - follower xout.xqfn1
    * - IREF open
      - tt
      - 1.603 V
@@ -642,8 +632,8 @@ record allows. Four runs put more than 1.5 V across one npn13G2.
      - 1.781 V
      - mirror device xbias.xqrg
 
-These are not mended and stand in ``signoff/pending``. You should therefore keep VCMI and IREF
-present whenever VCC is up.
+The device carries no current while IREF is open. This is not mended and stands in
+``signoff/pending``. Keep IREF present whenever VCC is up.
 
 Offset
 ------
@@ -687,8 +677,9 @@ collector common mode stays within 25 mV of VCMI. The results table gives the th
 times as the startup, startup_late and startup_slow rows.
 
 In the second sequence, while VCC is up and VCMI and IREF are still absent, the input pair
-carries no current and sees up to 1.97 V between collector and emitter. This is above the
-1.5 V limit of the vce_max row, is not mended, and stands in ``signoff/pending``. Bring VCMI and
+carries no current and sees up to 1.97 V between collector and emitter at tt and 2.08 V at
+fast_cold, and the OTA tail sink up to 1.64 V as VCMI ramps. This is above the 1.5 V limit of
+the vce_max row, is not mended, and stands in ``signoff/pending``. Bring VCMI and
 IREF up with VCC where you can, since the stress lasts as long as they are absent.
 
 Layout

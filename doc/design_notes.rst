@@ -220,7 +220,8 @@ CM phase margin was 59.8 degrees at the CM margin crossing
 
 The common-mode loop's plant gain follows the collector headroom, which is largest at 2.625 V.
 The compensation capacitor grew from 3 to 3.7 pF. The margin at this crossing went from 61.3 to
-65.7 degrees with 171 ohm loads, and is 66.07 degrees or more over every crossing on the drawn blocks.
+65.7 degrees with 171 ohm loads. On the drawn blocks it is 63.38 degrees or more over every
+crossing, since the level shift of the follower supply follows the sensed collector common mode.
 
 Drawn core cost HG bandwidth
 ----------------------------
@@ -269,7 +270,7 @@ More iterations, a smaller least step, other tolerances and denser ticks (2.5 ps
 The deck now paces the step through each burst with a 30 GHz sine across 1 pF, unconnected to
 the circuit and cancelled after 7 ns like the bursts, so that the truncation error control holds
 the step near 0.5 ps with no breakpoint inside the burst. The figures at tt are unchanged, and the
-six crossings that stopped now run (``doc/records/crossings_pulse_reruns.txt``). The same pacing
+72 pulse runs of ``make crossings`` all run. The same pacing
 in the bad-input deck of the HG burst (``benches/bad/hg_burst.sp``) stopped it at slow_hot as the
 burst began, so that deck keeps its ticks every 20 ps, with which it runs at every corner.
 
@@ -309,3 +310,95 @@ It also refused the rest point at slow_hot_low_rppd, because the solver reported
 point whose residuals were already below 1e-15. The unknowns are now the pair's base-emitter
 voltages, which keep the currents smooth, a step that Newton cannot take is halved until it can,
 and a solve is judged by its residuals.
+
+Follower supply outran the collectors after VCMI returned from 0 V
+-------------------------------------------------------------------
+
+While VCMI is at 0 V, the OTA drives the tail as hard as it can and the collectors rest on their
+clamps, about one Vbe below VCC. The level shift of the follower supply took its gate from VCMI,
+so the supply fell to about 1.39 V in the fault. When VCMI returned, the supply was back within
+5 ns, while the compensation capacitor of the OTA held the collectors on their clamps for about
+35 ns more. At slow_cold the followers then saw 2.15 V on their collectors and 0.52 V on their
+emitters, 1.63 V. The level shift now takes its gate from the sensed collector common mode
+``ccm`` of komra_cmfb. The supply stays about one Vgs plus 0.14 V above the collectors in the
+fault, in its recovery and at the operating point, where ``ccm`` lies within 2.3 mV of VCMI.
+
+==================  ================  ================================
+Corner              Level shift from  Level shift from the sensed
+                    VCMI              collector common mode
+==================  ================  ================================
+tt                  1.440 V           1.215 V
+slow_hot            1.506 V           1.288 V
+slow_cold           1.627 V           1.334 V
+fast_cold           1.455 V           1.434 V (sense sink xbias.xqrg)
+slow_hot_low_rppd   1.515 V           1.305 V
+==================  ================  ================================
+
+The table gives the largest Vce of any npn13G2 in the VCMI at 0 V case of the bad-input benches,
+on the schematics of every block, from runs on a copy of the project with only this change. The
+common-mode phase margin fell by up to 2.2 degrees, to 67.4 degrees at fast_cold. In the HG burst
+the supply now follows the collectors up, and at ss_wbw_hv_cold the follower Vce rose from 1.454
+to 1.474 V.
+
+Sense sink of the follower supply sees the pass gate level with IREF open
+-------------------------------------------------------------------------
+
+The sense device of the flipped follower is sunk by an npn13G2 of komra_bias (``xqrg``), whose
+collector is the gate of the pass device. With IREF open that sink carries nothing and its
+emitter falls to 0 V, while its collector stays at VCC less the Vsg that the pass device needs
+for the current of the two output loads, 1.60 V at tt and 1.78 V at fast_cold. Three versions of
+one cure were tried, each on a copy of the project. The sense device got a mirror of its own in
+komra_output, two sg13_hv_nmos referenced through rppd from VCC, and the top level joined the
+former sense sink to the level shift, whose width was doubled for the doubled current.
+
+==================================  =====================  ===========================
+Mirror devices and reference        IREF open, fast_cold   Follower supply loop gain,
+                                                           slow_hot_low_rppd
+==================================  =====================  ===========================
+none (the circuit as it is)         1.781 V                43.3 dB
+2 um long, 30 kohm                  not recorded           33.3 dB
+6 um long, 25 kohm                  not recorded           31.1 dB
+6 um long, 28 kohm                  1.371 V (OTA tail)     36.1 dB
+==================================  =====================  ===========================
+
+The last version mended the fault at every corner and held every row at the five corners. At the
+crossings it did not. The resistor reference raises the follower supply at 2.625 V with bcs rppd,
+and in the HG burst at ss_wbw_hv_cold the follower Vce rose from 1.454 to 1.480 V with this cure
+alone and to 1.500 V together with the level shift of the entry above, against the 1.5 V limit.
+No version was kept, and ``signoff/pending`` lists the fault. A cure needs a sink whose current
+does not rise with VCC, or a sense sink in the drawn bias that is not on the gate node.
+
+Input pair saw 2.08 V while VCMI and IREF were absent
+-----------------------------------------------------
+
+When VCC is up and VCMI, IREF and the source common mode are not, the pair carries no current. Its
+bases sit at the source, near 0.2 V, its emitters follow the unbiased tail to ground, and its
+collectors hang from VCC through the loads and the HG feedback into the source, near 0.79 VCC,
+1.97 V at tt and 2.08 V at fast_cold. No change in komra_output or komra_cmfb can mend it. Those
+blocks reach only the collectors, which cannot be pulled below about VCC less one Vbe without the
+collector clamps taking the current, and only the tail can raise the emitters, which komra_core
+and komra_bias alone reach.
+
+Three dividers from VCC to ground on the tail net were tried at the top level, on the drawn
+blocks, on copies of the project. Each holds the emitters up while no sink pulls the tail. With
+70 and 30 kohm the tail lagged a 100 ns VCC ramp. With 7.1 and 3.1 kohm, and with 6 and 4 kohm,
+the pair stayed within 1.5 V while the references were absent, but still saw 1.69 V at fast_cold
+while VCMI and IREF ramped, because the tail sinks turn on while the bases are near 1.3 V and the
+collectors still near 2.3 V. None is a mend, so none was kept, and ``signoff/pending`` lists the
+fault. A cure needs the tail or the collectors of the drawn core held while the references are
+absent.
+
+==================  ===========  =============  =============  ==============
+Corner              No divider   70, 30 kohm    7.1, 3.1 kohm  6, 4 kohm
+==================  ===========  =============  =============  ==============
+tt                  1.973 V      1.711 V        1.495 V        1.490 V
+slow_hot            1.870 V      1.640 V        1.387 V        1.281 V
+slow_cold           1.870 V      1.460 V        1.425 V        1.295 V
+fast_cold           2.076 V      1.795 V        1.696 V        1.688 V
+slow_hot_low_rppd   1.878 V      1.604 V        1.388 V        1.295 V
+==================  ===========  =============  =============  ==============
+
+The figures are the largest Vce of the pair in the late sequence of the startup bench, both
+ranges, on the drawn komra_core and komra_bias. The same sequence puts 1.53 V at tt and 1.64 V at
+fast_cold across the OTA tail sink as VCMI ramps, whose collector sits one Vgs below the collector
+common mode while it is unbiased.

@@ -56,8 +56,8 @@ What is still missed stands in ``signoff/pending``.
      - An overload switches the tail into one side and puts 1.75 V across its follower at
        fast_cold.
      - serious
-     - Follower collectors fed from a supply regulated near VCMI plus 0.14 V, and a clamp on
-       each collector (see C1).
+     - Follower collectors fed from a supply regulated near the collector common mode plus
+       0.14 V, and a clamp on each collector (see C1).
      - vce_max row, with a 0 dBm burst in each range.
    * - R7
      - A reversed common-mode loop passes every row but start-up, and a wrapped phase reads as a
@@ -73,11 +73,10 @@ What is still missed stands in ``signoff/pending``.
        fast_cold, and start-up was not checked for Vce.
      - serious
      - The startup bench prints its largest Vce. The late sequence, with VCMI and IREF absent,
-       puts up to 1.97 V across the input pair at zero current, which ``signoff/pending``
-       lists.
+       puts up to 2.08 V across the input pair at zero current, which ``signoff/pending``
+       lists with the three cures tried.
      - startup bench, and the pulse bench in ``make crossings``, whose largest Vce is
-       1.497 V at ss_bbw_hv_hot, with six of its runs in
-       ``doc/records/crossings_pulse_reruns.txt``.
+       1.497 V at ss_bbw_hv_hot.
    * - R9
      - A fast edge on the switch gate kicks the collector common mode and raises a follower Vce
        to 1.55 V.
@@ -95,8 +94,8 @@ What is still missed stands in ``signoff/pending``.
        and the followers fed from VCC less 0.19 V, an overload still puts 1.59 to 1.71 V across
        a follower at fast_cold.
      - serious
-     - The followers take their collectors from a node held near VCMI plus 0.14 V by an
-       sg13_hv PMOS flipped follower, and komra_output has a vcmi port. The clamps stay, with
+     - The followers take their collectors from a node held near the sensed collector common
+       mode plus 0.14 V by an sg13_hv PMOS flipped follower, and komra_output has a ccm port. The clamps stay, with
        their bases at VCC. The largest Vce is 1.41 V at fast_cold and 1.44 V at slow_cold.
      - vce_max row, and the supply_loop_gain and supply_phase_margin rows for the new loop.
    * - C2
@@ -128,7 +127,7 @@ What is still missed stands in ``signoff/pending``.
      - The common-mode loop's phase margin is 59.8 deg where ff MOS meets 2.625 V and -20 C.
      - minor
      - Compensation capacitor raised from 3 to 3.7 pF. The least margin over the crossings on
-       the drawn blocks is 66.1 deg.
+       the drawn blocks is 63.4 deg.
      - ``make crossings``, and the cm_phase_margin row on the extracted bias.
    * - R14
      - The schematic leaves almost no reserve for a drawn core, in HG bandwidth and in LG

@@ -117,7 +117,7 @@ def device_role(device):
             frozenset(("coln", "inp")): "feedback",
             frozenset(("coln", "xcore.lgp1")): "leg_collector",
             frozenset(("xcore.lgp2", "inp")): "leg_input",
-            frozenset(("coln", "xcmfb.cm")): "sense",
+            frozenset(("coln", "ccm")): "sense",
         }
         if frozenset(ends) in roles:
             return roles[frozenset(ends)]

@@ -33,9 +33,12 @@ SLOWEST_LINE = re.compile(r"after the input is restored, the (.+) last$")
 
 
 def corners():
-    """Return the names of the corners of the specification."""
-    with open(LIMITS, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    """Return the names of the corners of the sign-off configuration, those of the specification first."""
+    names = []
+    for path in (LIMITS, ROOT / "signoff/komra.toml"):
+        with open(path, "rb") as handle:
+            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    return names
 
 
 def write_config():
@@ -167,10 +170,10 @@ def describe(result):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run every bad input case at the corners of the specification")
+    parser = argparse.ArgumentParser(description="Run every bad input case at the corners of the sign-off configuration")
     parser.add_argument("--jobs", type=int, default=1, help="runs at a time, one core each")
     parser.add_argument("--only", nargs="+", metavar="CASE", help="run only these cases")
-    parser.add_argument("--corners", help="corners, with commas between them (default: those of the specification)")
+    parser.add_argument("--corners", help="corners, with commas between them (default: those of signoff/komra.toml)")
     parser.add_argument("--record", type=pathlib.Path, help=f"record file (default {RECORD}, or {PARTIAL_RECORD} with --only or --corners)")
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics even where a block is drawn")
     arguments = parser.parse_args()

@@ -6,7 +6,7 @@ from conftest import ROOT, npn_terminals
 
 GUESSES = (("benches/nodeset.sp", "xdut."), ("benches/cmloop.sp", ""))
 NETS = {"colp", "coln", "tail", "steer", "steerb", "xout.vfc", "inp", "inn", "outp", "outn", "iref", "otatail",
-        "xcmfb.cm", "xcmfb.d1", "xcmfb.out", "lssink", "regsink", "passgate"}
+        "ccm", "xcmfb.d1", "xcmfb.out", "lssink", "regsink", "passgate"}
 
 
 def deck_nets(path, pattern, prefix):

@@ -8,7 +8,7 @@ The signal path is an npn13G2 emitter-coupled pair with rppd collector loads and
           ┌───────────────────── komra_core ─────────────────────┐
  INP ────►│ 16 + 16 npn13G2, Re and peaking C, loads Rc          │ colp, coln ──► komra_output ──► OUTP, OUTN
  INN ────►│ Rf1 (HG) in parallel with Rf2a, MP, Rf2b (LG)        │                12 + 12 followers
- HG  ────►│ collector clamps, HG pull-up and slow gate driver    │                supply near VCMI + 0.14 V ◄── VCMI
+ HG  ────►│ collector clamps, HG pull-up and slow gate driver    │                supply near the collector CM + 0.14 V
           └──────────────────────────┬───────────────────────────┘
                                      │ tail               colp, coln ──► komra_cmfb ◄── VCMI
  IREF ──────────────────────────► komra_bias ◄──────── steer ───────── sense R, 5T OTA, PMOS transconductor
@@ -33,17 +33,17 @@ The figures below come from one whole `signoff run signoff/komra.toml`, made by 
 | Supply power | at most 75 mW | 41.4 mW | | tt only | pulse |
 | Pulse gain, HG, after a range change | at least 14 dB | 16.79 dB | 14.74 dB | slow_hot_low_rppd | pulse |
 | Output rise, HG, 20 ps source edge | at most 40 ps | 31.0 ps | | tt only | pulse |
-| Largest Vce of any npn13G2, overload included | at most 1.5 V | 1.362 V | 1.442 V | slow_cold | pulse |
+| Largest Vce of any npn13G2, overload included | at most 1.5 V | 1.364 V | 1.442 V | slow_cold | pulse |
 | LG switch gate edge | at least 10 ns | 23.9 ns | 15.5 ns | fast_cold | pulse |
 | Collector common-mode error | at most 25 mV | 1.40 mV | 2.24 mV | fast_cold | ac |
 | VCMI less the output common mode | 0.70 to 1.00 V | 0.829 V | 0.789 to 0.879 V | slow_hot_low_rppd, slow_cold | ac |
 | Least Rollett K, 10 MHz to 100 GHz | at least 1 | 8.29 | 8.06 | fast_cold | sp |
 | Common-mode loop gain | at least 30 dB | 36.98 dB | 33.95 dB | slow_hot_low_rppd | cmloop |
-| Common-mode loop phase margin | at least 60 deg | 75.1 deg | 69.6 deg | fast_cold | cmloop |
-| Follower supply loop gain | at least 30 dB | 55.3 dB | 43.3 dB | slow_hot_low_rppd | cmloop |
-| Follower supply phase margin | at least 60 deg | 84.8 deg | 72.9 deg | fast_cold | cmloop |
-| Start-up settling, 100 ns ramp of everything | at most 1000 ns | 0 ns | 0.85 ns | slow_hot | startup |
-| Start-up settling, VCMI and IREF 1 us after VCC | at most 1000 ns | 0 ns | 1.57 ns | slow_hot_low_rppd | startup |
+| Common-mode loop phase margin | at least 60 deg | 73.4 deg | 67.4 deg | fast_cold | cmloop |
+| Follower supply loop gain | at least 30 dB | 55.3 dB | 43.2 dB | slow_hot_low_rppd | cmloop |
+| Follower supply phase margin | at least 60 deg | 84.8 deg | 73.1 deg | fast_cold | cmloop |
+| Start-up settling, 100 ns ramp of everything | at most 1000 ns | 0 ns | 1.03 ns | slow_hot | startup |
+| Start-up settling, VCMI and IREF 1 us after VCC | at most 1000 ns | 0 ns | 1.45 ns | slow_hot_low_rppd | startup |
 | Start-up settling, 10 us ramp of everything | at most 1000 ns | 0 ns | 0 ns | every corner | startup |
 | Model against transistors, HG gain at 5 GHz | at most 0.5 dB | 0.019 dB | 0.023 dB | slow_cold | model |
 | Input 1 dB compression at 5 GHz, LG, stretch | at least -20 dBm | -8.54 dBm | -11.58 dBm | slow_hot | model |
@@ -55,7 +55,7 @@ The drawn blocks are also signed off on their own. `signoff run signoff/komra_co
 
 ### Crossings and the VCMI window
 
-`make crossings` runs the ac, cmloop and pulse benches at the 64 crossings of the MOS, HBT, rppd and MIM corners, the two supply ends and the two temperature ends, and at VCMI 1.95 and 2.05 V at the four corners of the specification. `doc/records/crossings.txt` holds every figure of its last run, on the drawn blocks with their wires sized for current. Every row of the ac and cmloop benches holds at VCMI 1.95 and 2.05 V, so the VCMI window is 1.95 to 2.05 V. In that run the pulse bench stopped with a timestep too small in the HG burst in 6 of its 72 runs. The bench now paces its step through the bursts, and `doc/records/crossings_pulse_reruns.txt` holds those six runs with it, all of which meet every row. The other 66 pulse runs of the main record were made with the earlier deck, whose figures at tt are the same. Over the crossings, LG gain leaves its window at 13 crossings (5.93 to 10.01 dB). These stand in `signoff/pending`, and `doc/design_notes.rst` records the four LG cures tried. Every other row holds at every crossing.
+`make crossings` runs the ac, cmloop and pulse benches at the 64 crossings of the MOS, HBT, rppd and MIM corners, the two supply ends and the two temperature ends, and at VCMI 1.95 and 2.05 V at the four corners of the specification. `doc/records/crossings.txt` holds every figure of its last run, on the drawn blocks with their wires sized for current. Every row of the ac and cmloop benches holds at VCMI 1.95 and 2.05 V, so the VCMI window is 1.95 to 2.05 V. Every one of the 216 runs of that record gave its figures, the pulse bench with its step paced through the bursts. Over the crossings, LG gain leaves its window at 13 crossings (5.93 to 10.01 dB). These stand in `signoff/pending`, and `doc/design_notes.rst` records the four LG cures tried. Every other row holds at every crossing.
 
 #### Budgets
 
@@ -71,7 +71,7 @@ The plan set budgets inside the limits, to leave a reserve for the drawn blocks.
 | NF at 5 GHz | at most 4.5 dB | 3.62 dB | slow_hot_low_rppd | yes, at the five corners |
 | Offset sigma, upper 95 percent bound of 300 samples | at most 2 mV | 1.86 mV (LG) | slow_hot | yes |
 | Largest Vce | at most 1.45 V | 1.497 V | ss_bbw_hv_hot | no |
-| CM and supply loops | at least 33 dB and 63 deg | 33.26 dB, 66.1 deg | slow_hot at VCMI 2.05 V, ff_wwb_hv_cold | yes |
+| CM and supply loops | at least 33 dB and 63 deg | 33.26 dB, 63.4 deg | slow_hot at VCMI 2.05 V, ff_wwb_hv_cold | yes |
 | Whole CI run | at most 20 minutes | 8.7 minutes | `.ci/run` on a clean clone | yes |
 
 ### Other records
@@ -79,7 +79,7 @@ The plan set budgets inside the limits, to leave a reserve for the drawn blocks.
 | Record | Command | What it holds |
 |---|---|---|
 | `doc/records/offset_300.txt` | `make offset-300` | Offset sigma of 300 samples at slow_hot on the schematics. The upper 95 percent bounds are 1.58 mV in HG and 1.86 mV in LG |
-| `doc/records/bad_inputs.txt` | `make bad-inputs` | VCMI at 0 V or open, IREF open, HG open and HG toggled in a burst, on the schematics. Every case recovers, and four runs put more than 1.5 V across one npn13G2 |
+| `doc/records/bad_inputs.txt` | `make bad-inputs` | VCMI at 0 V or open, IREF open, HG open and HG toggled in a burst, at the five corners, on the schematics. Every case recovers, and IREF open at tt and fast_cold puts more than 1.5 V across one npn13G2 |
 | `doc/records/lvs_klayout.txt` | `make lvs-klayout` | Verdict of the kit's own KLayout LVS deck on both drawn blocks |
 | `doc/records/switch_sweep.txt` | `make switch-sweep` | LG switch width against HG bandwidth and LG gain at slow_cold, on the schematics |
 | `doc/records/offset_groups.txt` | `make offset-groups` | Offset sigma with mismatch on one device group at a time, on the schematics |
@@ -103,7 +103,7 @@ A range change moves the switch gate in 15 to 36 ns over the corners. The pulse 
 
 ## Start-up
 
-The circuit starts without a sequence. The startup bench runs three sequences in both ranges. The first ramps VCC, VCMI and IREF together in 100 ns. The second ramps VCC in 100 ns and brings VCMI and IREF 1 us later. The third ramps everything together in 10 us. Each is timed from the end of its last ramp until the collector common mode stays within 25 mV of VCMI. While VCC is up and VCMI and IREF are still absent, the input pair carries no current and sees up to 1.97 V between collector and emitter, which `signoff/pending` lists.
+The circuit starts without a sequence. The startup bench runs three sequences in both ranges. The first ramps VCC, VCMI and IREF together in 100 ns. The second ramps VCC in 100 ns and brings VCMI and IREF 1 us later. The third ramps everything together in 10 us. Each is timed from the end of its last ramp until the collector common mode stays within 25 mV of VCMI. While VCC is up and VCMI and IREF are still absent, the input pair carries no current and sees up to 1.97 V between collector and emitter at tt and 2.08 V at fast_cold, and the OTA tail sink up to 1.64 V as VCMI ramps. `signoff/pending` lists this with the three cures tried, which `doc/design_notes.rst` records.
 
 ## Blocks
 
@@ -113,8 +113,8 @@ Each block is one hand-written SPICE subcircuit in `circuit/`. The top level `ko
 |---|---|---|
 | komra_core | inp inn colp coln tail hg vcc gnd | Input pair of 16 separate npn13G2 a side, 100 ohm emitter resistors and 100 fF peaking capacitors, 135 ohm loads, HG feedback of 461 ohm, LG legs of 33 ohm, an 80 um switch and 33 ohm, collector clamps, HG pull-up and gate driver |
 | komra_bias | iref steer tail sinkp sinkn otatail lssink regsink vcc gnd | Degenerated npn13G2 mirror from IREF. Sinks the two follower currents, the OTA tail and two follower supply currents. The tail of 7.4 mA takes its reference from `steer` |
-| komra_output | colp coln outp outn vcmi lssink regsink passgate vcc gnd | Two emitter followers of 12 npn13G2 each, and the flipped follower that holds their collector supply near VCMI plus 0.14 V. The top level joins `passgate` to `regsink` |
-| komra_cmfb | colp coln vcmi steer otatail vcc gnd | 5 kohm sense resistors, five-transistor OTA against VCMI, PMOS transconductor into `steer`, 3.7 pF compensation |
+| komra_output | colp coln outp outn ccm lssink regsink passgate vcc gnd | Two emitter followers of 12 npn13G2 each, and the flipped follower that holds their collector supply near the sensed collector common mode `ccm` plus 0.14 V. The top level joins `passgate` to `regsink` |
+| komra_cmfb | colp coln vcmi ccm steer otatail vcc gnd | 5 kohm sense resistors onto `ccm`, five-transistor OTA against VCMI, PMOS transconductor into `steer`, 3.7 pF compensation |
 | komra | inp inn outp outn hg vcmi iref vcc gnd | Top level |
 
 ## Layout
