@@ -72,7 +72,7 @@ The plan set budgets inside the limits, to leave a reserve for the drawn blocks.
 | Offset sigma, upper 95 percent bound of 300 samples | at most 2 mV | 1.86 mV (LG) | slow_hot | yes |
 | Largest Vce | at most 1.45 V | 1.497 V | ss_bbw_hv_hot | no |
 | CM and supply loops | at least 33 dB and 63 deg | 33.26 dB, 63.4 deg | slow_hot at VCMI 2.05 V, ff_wwb_hv_cold | yes |
-| Whole CI run | at most 20 minutes | 8.7 minutes | `.ci/run` on a clean clone | yes |
+| Whole CI run | at most 20 minutes | 4.7 minutes | `.ci/run` on a clean clone | yes |
 
 ### Other records
 
@@ -146,6 +146,8 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 | `signoff/komra.toml` | all four leaf blocks, with komra_core and komra_bias drawn | Every row of the specification and of the project, at five corners, the model bench, and the planted faults that swap the OTA inputs and draw the sense resistors ten times too short |
 | `signoff/komra_core.toml` | komra_core | DRC, LVS, extraction and HG bandwidth of the drawn core, and the planted layout fault that lands an HG feedback resistor on the wrong base |
 | `signoff/komra_bias.toml` | komra_bias | DRC, LVS, extraction and common-mode phase margin of the drawn bias |
+
+`signoff run --release` holds the release bars, under which nothing of what signoff judges may be open. It was run once on each configuration, at the commit of the results table, and each ended SIGNOFF PASS: `signoff/komra.toml` in 3.6 minutes, `signoff/komra_core.toml` and `signoff/komra_bias.toml` in seconds. The three items of `signoff/pending` are the project's own, judged by `make crossings`, `make bad-inputs` and the startup bench's Vce note rather than by a row of signoff. They stay open with their best figures, each after three or more recorded attempts in `doc/design_notes.rst`.
 
 `signoff run` applies each planted fault to a copy of the project and holds that its row fails there. Each patch in `tests/faults/` begins by saying that it is a deliberate test bug.
 
