@@ -402,3 +402,22 @@ The figures are the largest Vce of the pair in the late sequence of the startup 
 ranges, on the drawn komra_core and komra_bias. The same sequence puts 1.53 V at tt and 1.64 V at
 fast_cold across the OTA tail sink as VCMI ramps, whose collector sits one Vgs below the collector
 common mode while it is unbiased.
+
+LG operating point stalled at slow_hot with the schematic bias
+--------------------------------------------------------------
+
+With the level shift of the follower supply on ``ccm``, the ac bench of
+``signoff/komra_core.toml``, which keeps komra_bias as its schematic, failed its LG operating
+point at slow_hot. Gmin stepping, source stepping and the transient operating point all stopped.
+The guess for ``lssink`` sat at its own level of VCMI less 1.1 V. ``benches/nodeset.sp`` now
+guesses it 0.1 V higher, with which both ranges converge at every corner of both configurations
+and every figure of ``signoff/komra.toml`` is unchanged.
+
+Compression transients had not settled in 6 ns
+-----------------------------------------------
+
+The first compression bench ran 6 ns, and at -10 and 0 dBm its gain still moved by up to 0.08 dB
+over 2 ns. A large sine lifts the collector common mode by about 16 mV at once, and the
+common-mode loop takes 10 to 20 ns to bring it back. ``benches/compression.sp`` now runs 40 ns,
+and ``scripts/compression_transistor.py`` refuses a run whose gain over its last 10 periods
+differs by more than 0.01 dB from that of the 10 periods ending 10 ns earlier.

@@ -13,7 +13,7 @@ import numpy as np
 from komra import ac, model
 from komra.model_fit import fit_branch, fit_diode, fit_hybrid_pi, fit_junction, shunt
 from komra.netlist import read_subcircuits
-from komra.raw import read_raw
+from komra.raw import read_raw, spiceinit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RANGES = ("hg", "lg")
@@ -23,7 +23,6 @@ MATCH_HZ = (1e9, 10e9)
 COMPRESSION_DBM = np.arange(-40.0, 5.5, 0.5)
 MISMATCH_COPIES = 200
 
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILURE_SIGNS = ("transient op", "simulation(s) aborted", "no convergence", "singular matrix", "error")
 
 # Side a of the half circuit and its mirror
@@ -170,15 +169,6 @@ def orient(device, role):
 # Decks
 
 
-def spiceinit(folder):
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    for name in OSDI:
-        if not (kit / name).is_file():
-            raise BenchError(f"missing kit model {kit / name}")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def circuit_deck(header, netlist):
     """Return the whole circuit with the bench's sources, run at the operating point and in ac."""
     lines = [
@@ -271,9 +261,8 @@ def fixture_deck(header, fixtures, clamp):
         lines += [f"alter @vf{number}_{terminal}[acmag] = 1" for number, terminal in excited]
         lines += ["ac dec 20 100meg 100g", f"write fixtures_ac{slot}.raw"]
         lines += [f"alter @vf{number}_{terminal}[acmag] = 0" for number, terminal in excited]
-    if clamp is not None:
-        base = fixtures[clamp].volts[1]
-        lines += [f"dc vf{clamp}_2 {base - 1.0:.6g} {base - 0.5:.6g} 0.005", "write clamp_dc.raw"]
+    base = fixtures[clamp].volts[1]
+    lines += [f"dc vf{clamp}_2 {base - 1.0:.6g} {base - 0.5:.6g} 0.005", "write clamp_dc.raw"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -73,20 +73,15 @@ def read_noise_parts(path):
 
 
 def noise_shares(total, devices, groups):
-    """Return each group's share of the output noise power in percent, and the rest as 'other'."""
-    if not total > 0:
-        raise ValueError("no output noise")
-    shares = {group: 0.0 for group in groups}
-    shares["other"] = 0.0
-
-    # Sort each device into one group
-    for device, density in devices.items():
+    """Return each group's share of the output noise power in percent, the groups given as name patterns."""
+    group_of = {}
+    for device in devices:
         found = [group for group, patterns in groups.items()
                  if any(fnmatch.fnmatchcase(device, pattern.lower()) for pattern in patterns)]
         if len(found) > 1:
             raise ValueError(f"device {device} matches groups {found}")
-        shares[found[0] if found else "other"] += 100 * density**2 / total**2
-    return shares
+        group_of[device] = found[0] if found else None
+    return group_shares(total, devices, group_of, list(groups))
 
 
 def kit_devices(subcircuits, cell, prefix=""):

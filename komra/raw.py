@@ -1,8 +1,22 @@
-# ngspice raw file reader
+# ngspice raw files and start-up
 
+import os
+import pathlib
 import re
 
 import numpy as np
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def spiceinit(folder):
+    """Write the .spiceinit that loads the kit's OSDI models into folder, as signoff does for its own runs."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    for name in OSDI:
+        if not (kit / name).is_file():
+            raise OSError(f"missing kit model {kit / name}")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def read_raw(path):

@@ -6,13 +6,11 @@ import re
 import shlex
 import sys
 import time
-import tomllib
 
-from signoff_runs import ROOT, first_line, netlist_lines, read_figures, run_all, simulate
+from signoff_runs import ROOT, configuration, first_line, netlist_lines, read_figures, run_all, simulate
 
 FOLDER = pathlib.Path("build/bad_inputs")
 CONFIG = FOLDER / "bad_inputs.toml"
-LIMITS = ROOT / "signoff/komra.limits.toml"
 RECORD = pathlib.Path("doc/records/bad_inputs.txt")
 PARTIAL_RECORD = FOLDER / "record.txt"
 VCE_LIMIT_V = 1.5
@@ -34,11 +32,7 @@ SLOWEST_LINE = re.compile(r"after the input is restored, the (.+) last$")
 
 def corners():
     """Return the names of the corners of the sign-off configuration, those of the specification first."""
-    names = []
-    for path in (LIMITS, ROOT / "signoff/komra.toml"):
-        with open(path, "rb") as handle:
-            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
-    return names
+    return [corner["name"] for corner in configuration("signoff/komra.toml")["corner"]]
 
 
 def write_config():

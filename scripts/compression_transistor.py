@@ -11,6 +11,7 @@ from signoff_runs import ROOT, first_line, read_figures, run_all, simulate
 sys.path.insert(0, str(ROOT))
 
 from komra.harmonic import fundamental  # noqa: E402
+from komra.model import available_amplitude  # noqa: E402
 from komra.wrdata import read_wrdata  # noqa: E402
 
 CONFIG = pathlib.Path("scripts/records.toml")
@@ -32,15 +33,10 @@ RUN_S = 40e-9
 # sine about 0.13 percent low. Source and output lose the same share, so the gain keeps it.
 SOURCE_AGREEMENT = 5e-3
 
-def source_peak_v(pin_dbm):
-    """Return the open-circuit differential peak of a source of this available power into 100 ohm."""
-    return math.sqrt(8 * 100 * 10 ** (pin_dbm / 10) / 1000)
-
-
 def measure(folder, range_name, pin_dbm, figures):
     """Return the transducer gain in dB over the last periods and its change over the last 10 ns."""
     # Check that the deck ran at the point asked for
-    for name, wanted in (("hg", HG_LEVELS[range_name]), ("pin_dbm", pin_dbm), ("source_peak_v", source_peak_v(pin_dbm))):
+    for name, wanted in (("hg", HG_LEVELS[range_name]), ("pin_dbm", pin_dbm), ("source_peak_v", float(available_amplitude(pin_dbm)))):
         if name not in figures:
             raise ValueError(f"the deck printed no {name}")
         if not math.isclose(figures[name], wanted, rel_tol=1e-4, abs_tol=1e-9):

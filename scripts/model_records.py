@@ -6,17 +6,16 @@ import pathlib
 import shlex
 import sys
 import time
-import tomllib
 
 import numpy as np
 
-from signoff_runs import ROOT, first_line, read_figures, run_all, simulate
+from signoff_runs import ROOT, configuration, first_line, read_figures, run_all, simulate
 
 sys.path.insert(0, str(ROOT))
 
 from compression_transistor import transducer_gains  # noqa: E402
 from komra import model  # noqa: E402
-from komra.model_bench import DELAY_HZ, GAIN_HZ, MISMATCH_COPIES  # noqa: E402
+from komra.model_bench import GAIN_HZ, MISMATCH_COPIES, delay_variation, transistor_gain  # noqa: E402
 from komra.raw import read_raw  # noqa: E402
 
 CONFIG = pathlib.Path("signoff/komra.toml")
@@ -41,14 +40,8 @@ DELAY_TABLE_HZ = np.arange(1e9, 10.5e9, 1e9)
 
 
 def corners():
-    """Return the corner names of the configuration and the file it includes, in order."""
-    names = []
-    path = ROOT / CONFIG
-    while path:
-        data = tomllib.loads(path.read_text())
-        names = [corner["name"] for corner in data.get("corner", [])] + names
-        path = ROOT / data["include"] if "include" in data else None
-    return names
+    """Return the corner names of the configuration and the files it includes, in order."""
+    return [corner["name"] for corner in configuration(CONFIG)["corner"]]
 
 
 def model_run(corner):
@@ -69,7 +62,7 @@ def model_run(corner):
         stage, circuit = model.from_dict(parameters[name])
         plot = read_raw(folders[0].parent / f"ac_{name}.raw")[0]
         frequency = np.real(plot["frequency"])
-        transistors = 2 * (plot["v(outp)"] - plot["v(outn)"])
+        transistors = transistor_gain(plot)
         result["ranges"][name] = {
             "stage": stage, "circuit": circuit, "spreads": parameters[name]["spreads"], "counts": parameters[name]["counts"],
             "frequency": frequency, "transistors": transistors,
@@ -170,12 +163,10 @@ def group_delay(arguments):
     for run in runs:
         for name, data in run["ranges"].items():
             frequency = data["frequency"]
-            band = (frequency >= DELAY_HZ[0]) & (frequency <= DELAY_HZ[1])
             delays = {}
             for source, gain in (("model", model.transducer_gain(data["stage"], frequency)), ("transistors", data["transistors"])):
-                delay = 1e12 * model.group_delay(frequency, gain)
-                delays[source] = np.interp(DELAY_TABLE_HZ, frequency, delay)
-                delays[f"{source}_variation"] = float(np.ptp(delay[band]))
+                delays[source] = np.interp(DELAY_TABLE_HZ, frequency, 1e12 * model.group_delay(frequency, gain))
+                delays[f"{source}_variation"] = 1e12 * delay_variation(frequency, gain)
             lines.append(f"| {run['corner']} | {RANGES[name]} | {delays['model_variation']:.2f} ps | {delays['transistors_variation']:.2f} ps |")
             tables.append((run["corner"], name, delays))
     lines += ["", "## Group delay", "", "| Frequency | " + " | ".join(f"{corner} {RANGES[name]} model | {corner} {RANGES[name]} transistors" for corner, name, _ in tables) + " |"]

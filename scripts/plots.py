@@ -3,7 +3,6 @@
 import pathlib
 import shutil
 import sys
-import tomllib
 
 import matplotlib
 
@@ -12,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import layout_png  # noqa: E402
-from signoff_runs import ROOT, first_line, read_figures, run_all, simulate  # noqa: E402
+from signoff_runs import ROOT, configuration, first_line, read_figures, run_all, simulate  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
@@ -40,18 +39,6 @@ WINDOW_COLOR = "0.92"
 
 # The model is drawn up to 0 dBm, where the gain of every corner has fallen by 7 dB or more
 COMPRESSION_TOP_DBM = 0.0
-
-
-def configuration(path):
-    """Return a configuration with the corners of every file that it includes before its own."""
-    with open(ROOT / path, "rb") as handle:
-        config = tomllib.load(handle)
-    included = config.get("include", [])
-    corners = []
-    for name in [included] if isinstance(included, str) else included:
-        corners += configuration(name)["corner"]
-    config["corner"] = corners + config.get("corner", [])
-    return config
 
 
 def netlist_caption(config, results):

@@ -6,6 +6,7 @@ import re
 import shlex
 import subprocess
 import time
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TIMEOUT_S = 3600
@@ -21,6 +22,18 @@ NETLIST_TEXT = [
     "estimated wire loads, and a drawn block that is not named as a schematic is its extracted layout.",
     "",
 ]
+
+
+def configuration(path):
+    """Return a configuration with the corners of every file that it includes before its own."""
+    with open(ROOT / path, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.get("include", [])
+    corners = []
+    for name in [included] if isinstance(included, str) else included:
+        corners += configuration(name)["corner"]
+    config["corner"] = corners + config.get("corner", [])
+    return config
 
 
 def read_figures(bench, corner, output):

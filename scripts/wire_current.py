@@ -20,6 +20,10 @@ import scipy.sparse.csgraph
 import scipy.sparse.linalg
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from komra import raw as komra_raw  # noqa: E402
+
 BLOCKS = ["komra_core", "komra_bias"]
 
 # Metals of the SG13G2 Process Specification
@@ -775,23 +779,16 @@ def deck(corner, netlists):
     return "\n".join(lines)
 
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi {osdi}/psp103.osdi
-osdi {osdi}/psp103_nqs.osdi
-osdi {osdi}/r3_cmc.osdi
-osdi {osdi}/mosvar.osdi
-"""
-
-
 def simulate(folder, text):
     """Run a deck in folder and return the raw vectors of both ranges."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("op_*.raw"):
         old.unlink()
-    # Load the kit's OSDI models before the deck, as signoff does, since the MOS and rppd models need them
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    # Load the kit's OSDI models before the deck, since the MOS and rppd models need them
+    try:
+        komra_raw.spiceinit(folder)
+    except OSError as error:
+        raise Unjudged(str(error)) from None
     (folder / "op.sp").write_text(text)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     with open(folder / "op.log", "w") as log:
@@ -808,22 +805,13 @@ def simulate(folder, text):
 
 def read_raw(path):
     """Return the vectors of a one-point binary ngspice raw file, by lower-case name."""
-    if not path.is_file():
-        raise Unjudged(f"no {path}")
-    head, found, body = path.read_bytes().partition(b"Binary:\n")
-    text = head.decode(errors="replace")
-    count = re.search(r"No\. Variables:\s*(\d+)", text)
-    points = re.search(r"No\. Points:\s*(\d+)", text)
-    listing = text.split("Variables:\n", 1)[-1]
-    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", listing)
-    if not found or count is None or points is None or int(points.group(1)) != 1 or len(names) != int(count.group(1)):
-        raise Unjudged(f"cannot read {path}")
-    if len(body) != 8 * len(names):
-        raise Unjudged(f"{path} holds {len(body)} bytes for {len(names)} values")
-    values = np.frombuffer(body, dtype=np.float64)
-    if not np.all(np.isfinite(values)):
-        raise Unjudged(f"{path} holds a value that is not finite")
-    return {name.lower(): float(value) for name, value in zip(names, values)}
+    try:
+        plots = komra_raw.read_raw(path)
+    except (OSError, ValueError) as error:
+        raise Unjudged(f"cannot read {path}: {error}") from None
+    if len(plots) != 1 or any(vector.shape != (1,) for vector in plots[0].values()):
+        raise Unjudged(f"{path} is not one plot of one point")
+    return {name: float(np.real(vector[0])) for name, vector in plots[0].items()}
 
 
 def sense_currents(block, vectors):
