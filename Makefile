@@ -4,23 +4,33 @@ BENCHES := ac noise sp cmloop offset pulse startup
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
-.PHONY: all tt test unit signoff clean layout lvs-klayout layout-png crossings offset-300 bad-inputs switch-sweep offset-groups wire-current wire-check compression group-delay yield plots
+.PHONY: all tt $(TT_RUNS) test unit signoff clean layout lvs-klayout layout-png crossings offset-300 bad-inputs switch-sweep offset-groups wire-current wire-check compression group-delay yield plots touchstone
 
 # Run the whole circuit at the typical corner and print the results
-# Keep the whole output of each run in a log first, because a pipe into head would hide the
-# exit status of a bench that fails.
+# Each bench runs on one core beside the others, and keeps its whole output in a log, because a
+# pipe into head would hide the exit status of a bench that fails.
 all: tt
 
-tt:
+TT_RUNS := $(addprefix tt-,$(BENCHES))
+
+tt: layout
 	@mkdir -p build
-	@for bench in $(BENCHES); do \
+	@$(MAKE) --no-print-directory -j $(JOBS) $(TT_RUNS)
+	@failed=""; \
+	for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
-	  signoff sim signoff/komra.toml $$bench --corner tt > build/tt.$$bench.log 2>&1; \
-	  status=$$?; head -n 1 build/tt.$$bench.log; \
-	  [ $$status -eq 0 ] || { cat build/tt.$$bench.log; exit 1; }; \
-	  cat build/signoff/komra.sim.$$bench/spec/table.md || exit 1; \
-	done
+	  head -n 1 build/tt.$$bench.log; \
+	  if [ "$$(cat build/tt.$$bench.status)" != 0 ]; then cat build/tt.$$bench.log; failed="$$failed $$bench"; continue; fi; \
+	  cat build/signoff/komra.sim.$$bench/spec/table.md || failed="$$failed $$bench"; \
+	done; \
+	[ -z "$$failed" ] || { echo "failed at tt:$$failed"; exit 1; }
+
+$(TT_RUNS): tt-%:
+	@echo "running $* at tt"
+	@signoff sim signoff/komra.toml $* --corner tt -j 1 > build/tt.$*.log 2>&1; echo $$? > build/tt.$*.status
+	@echo "finished $* at tt, exit status $$(cat build/tt.$*.status)"
 
 # Known-answer tests, then every sign-off configuration
 test: unit wire-check signoff
@@ -61,7 +71,6 @@ clean:
 	find . -name __pycache__ -type d -prune -exec rm -rf {} +
 
 # Recorded design runs, outside CI
-JOBS ?= $(shell nproc)
 
 crossings:
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
@@ -87,6 +96,10 @@ group-delay: layout
 
 yield: layout
 	$(PYTHON) scripts/model_records.py yield --jobs $(JOBS)
+
+# 4-port S-parameters of each range at every corner, as Touchstone files in build/touchstone
+touchstone: layout
+	$(PYTHON) scripts/touchstone.py --jobs $(JOBS)
 
 # DC current of every wire and cut of the drawn blocks against the kit's ratings
 wire-current: layout

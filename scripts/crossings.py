@@ -25,7 +25,7 @@ SUPPLIES = {"lv": 2.375, "hv": 2.625}
 TEMPERATURES = {"cold": -20, "hot": 85}
 VCMI = 2.0
 IREF = 200e-6
-VCMI_ENDS = {"vcmi1v95": 1.95, "vcmi2v05": 2.05}
+VCMI_POINTS = {"vcmi1v90": 1.90, "vcmi1v95": 1.95, "vcmi2v05": 2.05, "vcmi2v10": 2.10}
 
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+):")
 
@@ -45,10 +45,10 @@ def crossings():
             "params": {"vcmi": VCMI, "iref": IREF},
         })
 
-    # Move VCMI to both ends of its window at each corner of the specification
+    # Move VCMI about its nominal at each corner of the specification
     with open(LIMITS, "rb") as handle:
         specified = tomllib.load(handle)["corner"]
-    for corner, (suffix, vcmi) in itertools.product(specified, VCMI_ENDS.items()):
+    for corner, (suffix, vcmi) in itertools.product(specified, VCMI_POINTS.items()):
         crossing = dict(corner, name=f"{corner['name']}_{suffix}")
         crossing["params"] = dict(corner.get("params", {}), vcmi=vcmi)
         corners.append(crossing)
@@ -187,6 +187,33 @@ def spec_figures():
     return figures
 
 
+def vcmi_window(corners, results):
+    """Return the VCMI window and the misses at each VCMI point of the specified corners.
+
+    The window steps out from the nominal VCMI, which signoff run judges at every specified
+    corner, and ends before the first point where a run missed a row or gave no figures.
+    """
+    vcmi = {corner["name"]: corner["params"]["vcmi"] for corner in corners if corner["name"].endswith(tuple(VCMI_POINTS))}
+    misses = {value: [] for value in sorted(set(vcmi.values()))}
+    for result in results:
+        if result["corner"] not in vcmi:
+            continue
+        found = misses[vcmi[result["corner"]]]
+        if result["failure"]:
+            found.append(f"{result['corner']} {result['bench']} run failed")
+        found += [f"{result['corner']} {row['name']} {row['Worst']} {row['Unit']}" for row in result["rows"] if verdict(row) == "miss"]
+    low = high = VCMI
+    for value in sorted((value for value in misses if value < VCMI), reverse=True):
+        if misses[value]:
+            break
+        low = value
+    for value in sorted(value for value in misses if value > VCMI):
+        if misses[value]:
+            break
+        high = value
+    return (low, high), misses
+
+
 def write_record(path, command, corners, results, benches):
     """Write the record of every run, failures included."""
     row_figures = spec_figures()
@@ -199,8 +226,8 @@ def write_record(path, command, corners, results, benches):
         "",
         "Each crossing is named PROCESS_HRC_SUPPLY_TEMPERATURE, where H, R and C are the HBT, rppd and MIM",
         "corners (w for wcs, b for bcs), lv and hv are 2.375 and 2.625 V, and cold and hot are -20 and 85 C.",
-        "A corner of the specification with a VCMI suffix has VCMI at 1.95 or 2.05 V. Each status is",
-        "signoff's own, from the spec table of the run.",
+        "A corner of the specification with a VCMI suffix has VCMI at 1.90, 1.95, 2.05 or 2.10 V. Each",
+        "status is signoff's own, from the spec table of the run.",
         "",
     ]
     lines += netlist_lines(results)
@@ -238,6 +265,15 @@ def write_record(path, command, corners, results, benches):
     lines += ["", "## Failed runs", ""]
     lines += [f"{result['corner']:22s} {result['bench']:7s} {result['failure']}" for result in failures] or ["Every run gave its figures."]
     lines += ["", "## Worst over the crossings", ""] + worst_lines(results, row_figures)
+
+    # VCMI window
+    if any(corner["name"].endswith(tuple(VCMI_POINTS)) for corner in corners):
+        (low, high), points = vcmi_window(corners, results)
+        lines += ["", "## VCMI window", ""]
+        for value, found in points.items():
+            lines.append(f"VCMI {value:.2f} V: " + ("every row held at every corner of the specification" if not found else f"{len(found)} misses, " + "; ".join(found)))
+        lines.append(f"VCMI {VCMI:.2f} V: the nominal, which signoff run judges at every corner of the specification")
+        lines += ["", f"Every row of {', '.join(benches)} holds at every corner of the specification from VCMI {low:.2f} to {high:.2f} V."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return misses, failures
@@ -298,6 +334,9 @@ def main():
     print("worst over the crossings:")
     for line in worst_lines(results, spec_figures()):
         print(f"  {line}")
+    if any(corner["name"].endswith(tuple(VCMI_POINTS)) for corner in corners):
+        (low, high), _ = vcmi_window(corners, results)
+        print(f"VCMI window from {low:.2f} to {high:.2f} V")
     print(f"{len(misses)} rows missed, {len(failures)} of {len(jobs)} runs failed")
     if failures:
         sys.exit(1)
