@@ -35,13 +35,15 @@ signoff: layout
 	done
 
 # Drawn blocks, written to build/gds
+# Draw the leaf blocks first, then the assembled IP, which reads their GDS.
 LAYOUTS := $(wildcard layout/komra_*.py)
+ASSEMBLY := layout/komra.py
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 layout:
 	@mkdir -p build/gds
-	@for script in $(LAYOUTS); do \
+	@for script in $(LAYOUTS) $(ASSEMBLY); do \
 	  echo "== drawing $$script"; \
 	  klayout -zz -r $$script || exit 1; \
 	done

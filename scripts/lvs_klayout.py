@@ -10,7 +10,9 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECK = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-BLOCKS = ["komra_core", "komra_bias"]
+BLOCKS = ["komra_core", "komra_bias", "komra_output", "komra_cmfb", "komra"]
+# The assembled IP is compared with the top level and its four blocks
+SCHEMATICS = {"komra": ["komra_core", "komra_bias", "komra_output", "komra_cmfb", "komra"]}
 RUNS = os.path.join(ROOT, "build", "lvs_klayout")
 RECORD = os.path.join(ROOT, "doc", "records", "lvs_klayout.txt")
 TIMEOUT = 1800
@@ -50,13 +52,16 @@ def logical_lines(path):
     return lines
 
 
-def deck_netlist(schematic, copy):
-    """Write the schematic in the element form that the deck reads, and list what was changed."""
+def deck_netlist(schematics, copy):
+    """Write the schematics in the element form that the deck reads, and list what was changed."""
     changes = []
     emitters_added = []
     out = ["* %s in the element form of the kit's KLayout LVS deck, written by scripts/lvs_klayout.py"
-           % os.path.relpath(schematic, ROOT)]
-    for line in logical_lines(schematic):
+           % " ".join(os.path.relpath(schematic, ROOT) for schematic in schematics)]
+    lines = []
+    for schematic in schematics:
+        lines += logical_lines(schematic)
+    for line in lines:
         fields = line.split()
         head = fields[0]
         letter = head[0].upper()
@@ -139,19 +144,20 @@ def unmatched(lvsdb):
 def run_block(block):
     """Run the deck on one block and return its verdict, its summary lines and the changes to the netlist."""
     gds = os.path.join(ROOT, "build", "gds", block + ".gds")
-    schematic = os.path.join(ROOT, "circuit", block + ".sp")
+    schematics = [os.path.join(ROOT, "circuit", name + ".sp") for name in SCHEMATICS.get(block, [block])]
     layout_script = os.path.join(ROOT, "layout", block + ".py")
     if not os.path.isfile(layout_script) or not os.path.isfile(gds):
         missing = layout_script if not os.path.isfile(layout_script) else gds
         return "NOT DRAWN", ["%s does not exist" % os.path.relpath(missing, ROOT)], []
-    if not os.path.isfile(schematic):
-        raise DeckError("%s does not exist" % os.path.relpath(schematic, ROOT))
+    for schematic in schematics:
+        if not os.path.isfile(schematic):
+            raise DeckError("%s does not exist" % os.path.relpath(schematic, ROOT))
     run_dir = os.path.join(RUNS, block)
     if os.path.isdir(run_dir):
         shutil.rmtree(run_dir)
     os.makedirs(run_dir)
     netlist = os.path.join(run_dir, block + ".cdl")
-    changes = deck_netlist(schematic, netlist)
+    changes = deck_netlist(schematics, netlist)
 
     # Run the deck in flat mode, which is single-threaded, with its output kept in the run folder
     command = [sys.executable, DECK, "--layout=" + gds, "--netlist=" + netlist, "--topcell=" + block,
@@ -191,6 +197,7 @@ def write_record(results, failure):
             "Written by scripts/lvs_klayout.py (make lvs-klayout). It runs the kit's KLayout LVS deck,",
             "libs.tech/klayout/tech/lvs/run_lvs.py of IHP SG13G2, in flat mode on one thread, on each",
             "GDS in build/gds against an element-form copy of its schematic under build/lvs_klayout.",
+            "The assembled IP komra is compared with the top level and the schematics of its four blocks.",
             "The sign-off LVS is that of signoff (Magic and netgen), and this record does not replace it.",
             ""]
     for block, (verdict, lines, changes) in results.items():

@@ -1,0 +1,493 @@
+# KOMRA assembled layout
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "gds")
+OUTPUT = os.path.join(GDS, "komra.gds")
+
+# Metals and the cut above each, by GDS layer number
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134}
+METAL_OF = {number: name for name, number in LAYER.items()}
+CUT_ABOVE = {"m1": 19, "m2": 29, "m3": 49, "m4": 66, "m5": 125, "tm1": 133}
+PIN, TEXT = 2, 25
+
+# Cut size, space, enclosure by the metal below and by the metal above, in um
+CUT_RULE = {
+    "m1": (0.19, 0.29, 0.06, 0.06),
+    "m2": (0.19, 0.29, 0.06, 0.06),
+    "m3": (0.19, 0.29, 0.06, 0.06),
+    "m4": (0.19, 0.29, 0.06, 0.06),
+    "m5": (0.42, 0.42, 0.1, 0.42),
+    "tm1": (0.9, 1.06, 0.5, 0.5),
+}
+# Least side of a pad on each metal, enough for one cut of the via above and below
+PAD_MIN = {"m1": 0.31, "m2": 0.31, "m3": 0.31, "m4": 0.31, "m5": 0.62, "tm1": 2.0, "tm2": 2.0}
+# Clearance kept from the shapes of other nets
+CLEARANCE = {"m1": 0.5, "m2": 0.5, "m3": 0.5, "m4": 0.5, "m5": 0.5, "tm1": 2.0, "tm2": 2.5}
+GRID = 0.005
+STEP = 0.25
+
+# Floorplan, bottom to top, each block centred on x = 0
+# Turn the bias half a turn, so that its tail line faces the core's tail bus and its sink
+# lines lie under the followers' side of each output.
+GAP = 3.0
+STACK = [("komra_bias", "R180"), ("komra_core", "R0"), ("komra_output", "R0"), ("komra_cmfb", "R0")]
+ORIENTATIONS = {"R0": db.Trans.R0, "R180": db.Trans.R180, "M0": db.Trans.M0, "M90": db.Trans.M90}
+
+# Wire widths in um
+# The DC nets are sized for their currents at fast_cold against the ratings of the SG13G2
+# Process Specification, section 2.15, with Metal2 to Metal5 taken at 1 mA per um.
+TAIL_WIDTH = 12.0
+TAIL_FOOT = (12.0, 3.0)
+SUPPLY_WIDTH = 4.0
+SUPPLY_FOOT = (3.0, 4.5)
+SINK_WIDTH = 2.0
+SINK_FOOT = (3.0, 3.0)
+SIGNAL_WIDTH = 2.0
+SMALL_FOOT = (1.0, 1.0)
+CHANNEL_START = 4.0
+CHANNEL_SPACE = 2.5
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("komra")
+
+
+def fail(message):
+    print("error: " + message, flush=True)
+    sys.exit(1)
+
+
+def um(value):
+    return int(round(value / layout.dbu))
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def dbox(x1, y1, x2, y2):
+    return db.Box(um(snap(min(x1, x2))), um(snap(min(y1, y2))), um(snap(max(x1, x2))), um(snap(max(y1, y2))))
+
+
+def centred(x, y, width, height):
+    return dbox(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def index(number, datatype=0):
+    return layout.layer(number, datatype)
+
+
+class Block:
+    """One drawn leaf block, read from its GDS into a child cell of the top cell."""
+
+    def __init__(self, name):
+        path = os.path.join(GDS, name + ".gds")
+        if not os.path.isfile(path):
+            fail("%s is missing, draw the leaf blocks first" % os.path.relpath(path, ROOT))
+        source = db.Layout()
+        source.read(path)
+        tops = [cell for cell in source.top_cells() if cell.name == name]
+        if len(tops) != 1:
+            fail("%s has no top cell %s" % (path, name))
+        self.name = name
+        self.cell = layout.create_cell(name)
+        self.cell.copy_tree(tops[0])
+        self.trans = db.Trans()
+        self.cache = {}
+        # Read each port's label from the block's top cell
+        self.labels = {}
+        for number, metal in METAL_OF.items():
+            for shape in self.cell.shapes(index(number, TEXT)).each():
+                if shape.is_text():
+                    disp = shape.text.trans.disp
+                    self.labels.setdefault(shape.text.string, []).append((metal, db.Point(disp.x, disp.y)))
+
+    def place(self, trans):
+        self.trans = trans
+        top.insert(db.CellInstArray(self.cell.cell_index(), trans))
+
+    def region(self, number):
+        if number not in self.cache:
+            shapes = db.Region(self.cell.begin_shapes_rec(index(number)))
+            self.cache[number] = shapes.merged().transformed(self.trans)
+        return self.cache[number]
+
+    def label(self, name):
+        """Return the metal and the top-frame point of a port's label."""
+        if name not in self.labels:
+            fail("%s has no label %s" % (self.name, name))
+        metal, point = self.labels[name][0]
+        return metal, self.trans * point
+
+    def net(self, name):
+        """Trace the metal of a labelled net through the cuts, as regions on each metal."""
+        metal, point = self.label(name)
+        seed = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        found = {m: db.Region() for m in METALS}
+        found[metal] = self.region(LAYER[metal]).interacting(seed)
+        if found[metal].is_empty():
+            fail("label %s of %s lies on no %s" % (name, self.name, metal))
+        growing = True
+        while growing:
+            growing = False
+            for lower, upper in zip(METALS, METALS[1:]):
+                cuts = self.region(CUT_ABOVE[lower])
+                for here, there in ((lower, upper), (upper, lower)):
+                    joined = cuts.interacting(found[here])
+                    more = self.region(LAYER[there]).interacting(joined) - found[there]
+                    if not more.is_empty():
+                        found[there] = (found[there] + more).merged()
+                        growing = True
+        return found
+
+
+class Net:
+    """The pins of one top-level net, with the shapes drawn for it."""
+
+    def __init__(self, name, pins):
+        self.name = name
+        self.pins = pins
+        self.metal = {m: db.Region() for m in METALS}
+        for block, label in pins:
+            for m, shapes in block.net(label).items():
+                self.metal[m] = (self.metal[m] + shapes).merged()
+
+
+blocks = {}
+drawn = {m: [] for m in METALS}
+cut_shapes = []
+
+
+def obstacles(net, metal):
+    """Shapes on a metal that belong to other nets, children and top cell alike."""
+    others = db.Region()
+    for block in blocks.values():
+        others += block.region(LAYER[metal])
+    others = others.merged() - net.metal[metal]
+    for name, shapes in drawn[metal]:
+        if name != net.name:
+            others += shapes
+    return others
+
+
+def draw(net, metal, box):
+    top.shapes(index(LAYER[metal])).insert(box)
+    drawn[metal].append((net.name, db.Region(box)))
+    net.metal[metal] += db.Region(box)
+
+
+def cuts(lower, low_pad, high_pad):
+    """Fill the box shared by two pads with an array of the cut above lower; return the count."""
+    size, space, enclose_low, enclose_high = CUT_RULE[lower]
+    box = low_pad.enlarged(-um(enclose_low), -um(enclose_low)) & high_pad.enlarged(-um(enclose_high),
+                                                                                   -um(enclose_high))
+    if box.empty():
+        return 0
+    width, height = box.width() * layout.dbu, box.height() * layout.dbu
+    columns = int((width + space) // (size + space) + 1e-9)
+    rows = int((height + space) // (size + space) + 1e-9)
+    if columns < 1 or rows < 1:
+        return 0
+    centre = box.center()
+    x0 = centre.x * layout.dbu - (columns * size + (columns - 1) * space) / 2
+    y0 = centre.y * layout.dbu - (rows * size + (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = snap(x0 + column * (size + space))
+            y = snap(y0 + row * (size + space))
+            cut_shapes.append((CUT_ABOVE[lower], dbox(x, y, x + size, y + size)))
+    return columns * rows
+
+
+def pads(foot, lower, upper):
+    """Return the pad of each metal from lower to upper over a foot box."""
+    result = {}
+    for metal in METALS[METALS.index(lower):METALS.index(upper) + 1]:
+        grow_x = max(0, um(PAD_MIN[metal]) - foot.width()) // 2
+        grow_y = max(0, um(PAD_MIN[metal]) - foot.height()) // 2
+        result[metal] = foot.enlarged(grow_x, grow_y) if metal != lower else foot
+    return result
+
+
+def fits(net, foot, lower, upper):
+    """Say whether a stack from lower to upper over the foot stays clear of other nets."""
+    stack = pads(foot, lower, upper)
+    for metal in list(stack)[1:]:
+        keep = db.Region(stack[metal]).sized(um(CLEARANCE[metal]))
+        if not (obstacles(net, metal) & keep).is_empty():
+            return False
+    return True
+
+
+def candidates(source, toward, sizes, upper):
+    """List possible feet on a pin's own metal, nearest the point toward first."""
+    found = []
+    step = um(STEP)
+    for metal in METALS[:METALS.index(upper) + 1]:
+        for polygon in source[metal].each():
+            bounds = polygon.bbox()
+            for width, height in sizes:
+                half_w, half_h = um(width / 2), um(height / 2)
+                # Keep the grid on whole steps from the origin, so that mirror images find mirror feet
+                x = -(-(bounds.left + half_w) // step) * step
+                while x <= bounds.right - half_w:
+                    y = -(-(bounds.bottom + half_h) // step) * step
+                    while y <= bounds.top - half_h:
+                        distance = (abs(x - toward.x) + abs(y - toward.y)) * layout.dbu
+                        # Prefer the higher metals by 1 um a level, then the larger feet
+                        cost = distance + 1.0 * (METALS.index(upper) - METALS.index(metal))
+                        found.append((round(cost, 3), -width * height, abs(x), y, metal, width, height, x))
+                        y += step
+                    x += step
+    found.sort()
+    return [(metal, width, height, x, y) for _, _, _, y, metal, width, height, x in found]
+
+
+def land(net, source, toward, sizes, upper, check=None):
+    """Draw a via stack from a pin's own metal up to upper, as near toward as the blocks allow."""
+    tried = 0
+    for metal, width, height, x, y in candidates(source, toward, sizes, upper):
+        foot = db.Box(x - um(width / 2), y - um(height / 2), x + um(width / 2), y + um(height / 2))
+        if not (db.Region(foot) - source[metal]).is_empty():
+            continue
+        tried += 1
+        if tried > 4000:
+            break
+        if not fits(net, foot, metal, upper):
+            continue
+        stack = pads(foot, metal, upper)
+        if check is not None and not check(stack[upper]):
+            continue
+        names = list(stack)
+        for lower, higher in zip(names, names[1:]):
+            if cuts(lower, stack[lower], stack[higher]) == 0:
+                fail("no cut fits between %s and %s for %s" % (lower, higher, net.name))
+        for metal_name in names[1:]:
+            draw(net, metal_name, stack[metal_name])
+        return stack[upper]
+    fail("no landing for %s up to %s near %.2f, %.2f" % (net.name, upper, toward.x * layout.dbu,
+                                                          toward.y * layout.dbu))
+
+
+def clear(net, metal, box):
+    keep = db.Region(box).sized(um(CLEARANCE[metal]))
+    return (obstacles(net, metal) & keep).is_empty()
+
+
+def segment(x1, y1, x2, y2, width, end=None):
+    end = width / 2 if end is None else end
+    if abs(x1 - x2) < 1e-6:
+        return dbox(x1 - width / 2, min(y1, y2) - end, x1 + width / 2, max(y1, y2) + end)
+    if abs(y1 - y2) < 1e-6:
+        return dbox(min(x1, x2) - end, y1 - width / 2, max(x1, x2) + end, y1 + width / 2)
+    fail("a wire is not straight")
+
+
+def wire(net, metal, x1, y1, x2, y2, width, end=None):
+    """Draw a straight wire between two points in um, failing where it meets another net."""
+    box = segment(x1, y1, x2, y2, width, end)
+    if not clear(net, metal, box):
+        fail("%s wire on %s at %s meets another net" % (net.name, metal, box.to_dtype(layout.dbu)))
+    draw(net, metal, box)
+    return abs(x2 - x1) + abs(y2 - y1)
+
+
+def centre_of(box):
+    return box.center().x * layout.dbu, box.center().y * layout.dbu
+
+
+def pin(name, metal, box):
+    """Label a top-level pin with its shape and text on a piece of metal in the top cell."""
+    top.shapes(index(LAYER[metal])).insert(box)
+    top.shapes(index(LAYER[metal], PIN)).insert(box)
+    text = db.Text(name, db.Trans(box.center() - db.Point()))
+    top.shapes(index(LAYER[metal], TEXT)).insert(text)
+
+
+# Blocks
+print("reading the blocks")
+for name, _ in STACK:
+    blocks[name] = Block(name)
+
+# Stack the blocks from the bottom, each centred on x = 0
+print("placing the blocks")
+level = 0.0
+for name, orientation in STACK:
+    block = blocks[name]
+    outline = block.cell.bbox().transformed(db.Trans(ORIENTATIONS[orientation]))
+    shift = db.Vector(-outline.center().x, um(level) - outline.bottom)
+    block.place(db.Trans(ORIENTATIONS[orientation], shift))
+    placed = block.cell.bbox().transformed(block.trans)
+    print("  %-13s %-4s at %8.2f, %8.2f, %.1f by %.1f um" % (name, orientation, shift.x * layout.dbu,
+                                                           shift.y * layout.dbu, placed.width() * layout.dbu,
+                                                           placed.height() * layout.dbu))
+    level = placed.top * layout.dbu + GAP
+core, bias, output, cmfb = (blocks[name] for name in ("komra_core", "komra_bias", "komra_output", "komra_cmfb"))
+half_width = max(max(abs(b.cell.bbox().transformed(b.trans).left), b.cell.bbox().transformed(b.trans).right)
+                 for b in blocks.values()) * layout.dbu
+
+# Tail
+# Take the tail straight down on Metal2 from the core's tail bus onto the bias's tail line.
+print("drawing the nets")
+tail = Net("tail", [(core, "tail"), (bias, "tail")])
+_, bias_tail = bias.label("tail")
+foot = land(tail, core.net("tail"), bias_tail, [TAIL_FOOT], "m2")
+x, y = centre_of(foot)
+wire(tail, "m2", x, y, x, bias_tail.y * layout.dbu, TAIL_WIDTH, end=TAIL_FOOT[1] / 2)
+
+# Collector lines
+# Land colp on TopMetal2 at the point of each block nearest the next block's landing, and
+# run it on TopMetal2 with the least length. coln is its mirror image.
+COLLECTOR_FEET = [(2.0, 2.0), (2.0, 0.8), (0.8, 2.0), (0.8, 0.8)]
+lengths = {}
+for name in ("colp", "coln"):
+    net = Net(name, [(core, name), (output, name), (cmfb, name)])
+    at_output = land(net, output.net(name), core.label(name)[1], COLLECTOR_FEET, "tm2")
+    at_core = land(net, core.net(name), at_output.center(), COLLECTOR_FEET, "tm2")
+    at_cmfb = land(net, cmfb.net(name), at_output.center(), COLLECTOR_FEET, "tm2")
+    length = 0.0
+    for start, end in ((at_core, at_output), (at_output, at_cmfb)):
+        x1, y1 = centre_of(start)
+        x2, y2 = centre_of(end)
+        if abs(y2 - y1) > 1e-6:
+            length += wire(net, "tm2", x1, y1, x1, y2, SIGNAL_WIDTH)
+        if abs(x2 - x1) > 1e-6:
+            length += wire(net, "tm2", x1, y2, x2, y2, SIGNAL_WIDTH)
+    lengths[name] = length
+    print("  %s runs %.2f um on TopMetal2" % (name, length))
+
+# Channels beside the blocks
+# Run each net between blocks in a TopMetal1 channel outside the blocks on its own side, and
+# reach each pin on TopMetal2 from a landing as near the channel as the block allows. The
+# supplies have a channel on both sides, vcc joined by a bar over the top and gnd by a bar
+# under the bottom.
+CHANNELS = {
+    1: [("outp", SINK_WIDTH), ("lssink", SIGNAL_WIDTH), ("otatail", SIGNAL_WIDTH), ("vcc", SUPPLY_WIDTH),
+        ("gnd", SUPPLY_WIDTH)],
+    -1: [("outn", SINK_WIDTH), ("regsink", SIGNAL_WIDTH), ("steer", SIGNAL_WIDTH), ("vcc", SUPPLY_WIDTH),
+         ("gnd", SUPPLY_WIDTH)],
+}
+NETS = {
+    "outp": ([(output, "outp"), (bias, "sinkp")], SINK_FOOT),
+    "outn": ([(output, "outn"), (bias, "sinkn")], SINK_FOOT),
+    "regsink": ([(output, "regsink"), (output, "passgate"), (bias, "regsink")], SMALL_FOOT),
+    "lssink": ([(output, "lssink"), (bias, "lssink")], SMALL_FOOT),
+    "otatail": ([(cmfb, "otatail"), (bias, "otatail")], SMALL_FOOT),
+    "steer": ([(cmfb, "steer"), (bias, "steer")], SMALL_FOOT),
+    "vcc": ([(core, "vcc"), (output, "vcc"), (cmfb, "vcc"), (bias, "vcc")], SUPPLY_FOOT),
+    "gnd": ([(core, "gnd"), (output, "gnd"), (cmfb, "gnd"), (bias, "gnd")], SUPPLY_FOOT),
+}
+channel_x = {}
+for side, entries in CHANNELS.items():
+    x = half_width + CHANNEL_START
+    for name, width in entries:
+        channel_x[(name, side)] = side * (x + width / 2)
+        x += width + CHANNEL_SPACE
+# Take the pins at the bias's lower edge straight down to tracks under it, the outermost pin
+# on the highest track, so that no track crosses another pin's drop.
+bias_bottom = bias.cell.bbox().transformed(bias.trans).bottom * layout.dbu
+DOWN = [(bias, "sinkp"), (bias, "sinkn"), (bias, "lssink"), (bias, "regsink"), (bias, "otatail")]
+track_y = {}
+for side in (1, -1):
+    here = [(abs(block.label(label)[1].x), label) for block, label in DOWN if block.label(label)[1].x * side > 0]
+    level = bias_bottom - CHANNEL_START
+    for _, label in sorted(here, reverse=True):
+        width = SINK_WIDTH if label.startswith("sink") else SIGNAL_WIDTH
+        track_y[label] = level - width / 2
+        level -= width + CHANNEL_SPACE
+nets = {}
+spans = {}
+for name, (pins, foot_size) in NETS.items():
+    net = Net(name, pins)
+    nets[name] = net
+    for block, label in pins:
+        source = block.net(label)
+        reach = db.Region()
+        for shapes in source.values():
+            reach += shapes
+        reach = reach.bbox()
+        # Feed a pin from each side that its metal reaches
+        sides = [side for side in (1, -1) if (name, side) in channel_x and reach.center().x * side > -reach.width() / 4]
+        if not sides:
+            fail("pin %s of %s has no channel on its side" % (label, block.name))
+        _, point = block.label(label)
+        feet = [foot_size, (foot_size[1], foot_size[0]), SMALL_FOOT, (0.6, 0.6), (0.4, 0.4)]
+        for side in sides:
+            x_channel = channel_x[(name, side)]
+            width = dict(CHANNELS[side])[name]
+            if label in track_y and block is bias:
+                y_track = track_y[label]
+
+                def down_clear(head):
+                    x, y = centre_of(head)
+                    return (clear(net, "tm2", segment(x, y, x, y_track, width))
+                            and clear(net, "tm2", segment(x, y_track, x_channel, y_track, width)))
+
+                # Aim at the middle of the pin's line, clear of the pins at the bias's corners
+                middle = source[block.label(label)[0]].interacting(db.Region(db.Box(point, point))).bbox().center()
+                head = land(net, source, db.Point(middle.x, um(bias_bottom)), feet, "tm2", down_clear)
+                x, y = centre_of(head)
+                wire(net, "tm2", x, y, x, y_track, width)
+                wire(net, "tm2", x, y_track, x_channel, y_track, width)
+                y, stub = y_track, width
+            else:
+                def side_clear(head):
+                    x, y = centre_of(head)
+                    return clear(net, "tm2", segment(x, y, x_channel, y, head.height() * layout.dbu))
+
+                head = land(net, source, db.Point(um(x_channel), point.y), feet, "tm2", side_clear)
+                x, y = centre_of(head)
+                stub = head.height() * layout.dbu
+                wire(net, "tm2", x, y, x_channel, y, stub)
+            crossing = centred(x_channel, y, width, stub)
+            cuts("tm1", crossing, crossing)
+            spans.setdefault((name, side), []).append(y)
+
+# Draw each channel over the span of its stubs, the supplies out to their bars
+outline = top.bbox()
+bar_y = {"vcc": outline.top * layout.dbu + 2 * CHANNEL_START, "gnd": outline.bottom * layout.dbu - 2 * CHANNEL_START}
+for (name, side), ys in spans.items():
+    width = dict(CHANNELS[side])[name]
+    x = channel_x[(name, side)]
+    low, high = min(ys) - 1.0, max(ys) + 1.0
+    if name in bar_y:
+        low, high = min(low, bar_y[name]), max(high, bar_y[name])
+    wire(nets[name], "tm1", x, low, x, high, width, end=0.0)
+    spans[(name, side)] = (low, high)
+for name, y in bar_y.items():
+    left, right = channel_x[(name, -1)], channel_x[(name, 1)]
+    wire(nets[name], "tm1", left, y, right, y, SUPPLY_WIDTH, end=SUPPLY_WIDTH / 2)
+
+# Cuts
+for number, box in cut_shapes:
+    top.shapes(index(number)).insert(box)
+
+# Pins of the top level
+# Label the inputs, HG, IREF and VCMI on the block's own metal at its label, the outputs at
+# the top of their channels, and the supplies at the middle of their bars.
+for name, block in (("inp", core), ("inn", core), ("hg", core), ("iref", bias), ("vcmi", cmfb)):
+    metal, point = block.label(name)
+    source = block.net(name)
+    box = db.Box(point.x - um(0.1), point.y - um(0.1), point.x + um(0.1), point.y + um(0.1))
+    if not (db.Region(box) - source[metal]).is_empty():
+        fail("the label %s of %s is not inside its metal" % (name, block.name))
+    pin(name, metal, box)
+for name, side in (("outp", 1), ("outn", -1)):
+    width = dict(CHANNELS[side])[name]
+    _, high = spans[(name, side)]
+    pin(name, "tm1", centred(channel_x[(name, side)], high - width, width, 2 * width))
+for name, y in bar_y.items():
+    pin(name, "tm1", centred(0.0, y, 2 * SUPPLY_WIDTH, SUPPLY_WIDTH))
+
+# Write the GDS
+os.makedirs(GDS, exist_ok=True)
+layout.write(OUTPUT)
+outline = top.bbox()
+print("wrote %s, %.1f x %.1f um" % (os.path.relpath(OUTPUT, ROOT), outline.width() * layout.dbu,
+                                    outline.height() * layout.dbu))
