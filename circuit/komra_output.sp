@@ -41,8 +41,4 @@ XMR1 regsink lssink vfc vfc sg13_hv_pmos w=12u l=1u ng=2 ; sense device of the f
 XMR2 vfc passgate vcc vcc sg13_hv_pmos w=640u l=0.4u ng=64 ; pass device, 9 mA with 0.22 V across at slow_hot
 XCR  vfc gnd cap_cmim w=30u l=30u ; 1.4 pF, holds vfc at high frequency
 * The top level joins passgate to regsink. The port lets a bench break this loop.
-
-* estimated wire loads
-CWOP outp gnd 10f
-CWON outn gnd 10f
 .ends komra_output
