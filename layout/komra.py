@@ -26,23 +26,34 @@ CUT_RULE = {
 }
 # Least side of a pad on each metal, enough for one cut of the via above and below
 PAD_MIN = {"m1": 0.31, "m2": 0.31, "m3": 0.31, "m4": 0.31, "m5": 0.62, "tm1": 2.0, "tm2": 2.0}
+# Least space of each metal, held within a net too
+SPACE = {"m1": 0.18, "m2": 0.24, "m3": 0.24, "m4": 0.24, "m5": 0.24, "tm1": 1.64, "tm2": 2.0}
 # Clearance kept from the shapes of other nets
 CLEARANCE = {"m1": 0.5, "m2": 0.5, "m3": 0.5, "m4": 0.5, "m5": 0.5, "tm1": 2.0, "tm2": 2.5}
 GRID = 0.005
 STEP = 0.25
+# Reach of a foot set beside a pin's metal, and the width of the neck that joins it
+NECK = 4.0
+NECK_WIDTH = 0.3
+# Windows of the search for a landing, widened in turn
+SEARCH_RADII = (6.0, 25.0, None)
 
 # Floorplan, bottom to top, each block centred on x = 0
-# Turn the bias half a turn, so that its tail line faces the core's tail bus and its sink
-# lines lie under the followers' side of each output.
+# Set the followers under the core and the common-mode loop over it, so that colp and coln
+# leave the core's collector trunks at both ends for the nearest block. Turn the followers
+# over, to bring their base lines up to the core and their pin row down to the bias, and
+# mirror the bias, to bring its sink lines under the followers' sides.
 GAP = 3.0
-STACK = [("komra_bias", "R180"), ("komra_core", "R0"), ("komra_output", "R0"), ("komra_cmfb", "R0")]
+STACK = [("komra_bias", "M90"), ("komra_output", "M0"), ("komra_core", "R0"), ("komra_cmfb", "R0")]
 ORIENTATIONS = {"R0": db.Trans.R0, "R180": db.Trans.R180, "M0": db.Trans.M0, "M90": db.Trans.M90}
 
 # Wire widths in um
 # The DC nets are sized for their currents at fast_cold against the ratings of the SG13G2
 # Process Specification, section 2.15, with Metal2 to Metal5 taken at 1 mA per um.
-TAIL_WIDTH = 12.0
-TAIL_FOOT = (12.0, 3.0)
+TAIL_WIDTH = 2.0
+TAIL_FOOT = (3.0, 3.0)
+TAIL_X = 20.0
+LINK_WIDTH = 0.4
 SUPPLY_WIDTH = 4.0
 SUPPLY_FOOT = (3.0, 4.5)
 SINK_WIDTH = 2.0
@@ -160,19 +171,26 @@ class Net:
 
 
 blocks = {}
+children = {}
 drawn = {m: [] for m in METALS}
 cut_shapes = []
+feet = []
+MIRRORED = {"colp"}
+MIRROR_SOURCE = [None]
 
 
-def obstacles(net, metal):
-    """Shapes on a metal that belong to other nets, children and top cell alike."""
-    others = db.Region()
-    for block in blocks.values():
-        others += block.region(LAYER[metal])
-    others = others.merged() - net.metal[metal]
+def obstacles(net, metal, window):
+    """Shapes on a metal within a window that belong to other nets, children and top cell alike."""
+    if metal not in children:
+        merged = db.Region()
+        for block in blocks.values():
+            merged += block.region(LAYER[metal])
+        children[metal] = merged.merged()
+    near = children[metal].interacting(window)
+    others = (near - net.metal[metal]) & window
     for name, shapes in drawn[metal]:
         if name != net.name:
-            others += shapes
+            others += shapes & window
     return others
 
 
@@ -190,8 +208,8 @@ def cuts(lower, low_pad, high_pad):
     if box.empty():
         return 0
     width, height = box.width() * layout.dbu, box.height() * layout.dbu
-    columns = int((width + space) // (size + space) + 1e-9)
-    rows = int((height + space) // (size + space) + 1e-9)
+    columns = int((width + space) / (size + space) + 1e-6)
+    rows = int((height + space) / (size + space) + 1e-6)
     if columns < 1 or rows < 1:
         return 0
     centre = box.center()
@@ -220,46 +238,127 @@ def fits(net, foot, lower, upper):
     stack = pads(foot, lower, upper)
     for metal in list(stack)[1:]:
         keep = db.Region(stack[metal]).sized(um(CLEARANCE[metal]))
-        if not (obstacles(net, metal) & keep).is_empty():
+        if not obstacles(net, metal, keep).is_empty():
+            return False
+        # Keep a mirrored net clear of its own mirror image
+        if net.name in MIRRORED and min(abs(stack[metal].left), abs(stack[metal].right)) < um(CLEARANCE[metal] / 2):
+            return False
+        if net.name in MIRRORED and stack[metal].left < 0 < stack[metal].right:
             return False
     return True
 
 
-def candidates(source, toward, sizes, upper):
-    """List possible feet on a pin's own metal, nearest the point toward first."""
+def grid(low, high, step):
+    """Return the points on whole steps from the origin between low and high, or the middle of a narrow span."""
+    if high < low:
+        return []
+    first = -(-low // step) * step
+    points = list(range(first, high + 1, step))
+    return points or [(low + high) // 2]
+
+
+def candidates(source, toward, sizes, upper, radius=None):
+    """List possible feet on or beside a pin's own metal, nearest the point toward first."""
     found = []
     step = um(STEP)
+    reach = um(NECK)
     for metal in METALS[:METALS.index(upper) + 1]:
+        parts = []
         for polygon in source[metal].each():
-            bounds = polygon.bbox()
+            parts += [trapezoid.bbox() for trapezoid in polygon.decompose_trapezoids()]
+        for bounds in parts:
             for width, height in sizes:
+                # Skip feet too small to enclose a cut of the via above
+                if metal != upper and min(width, height) < CUT_RULE[metal][0] + 2 * CUT_RULE[metal][2] - 1e-6:
+                    continue
                 half_w, half_h = um(width / 2), um(height / 2)
                 # Keep the grid on whole steps from the origin, so that mirror images find mirror feet
-                x = -(-(bounds.left + half_w) // step) * step
-                while x <= bounds.right - half_w:
-                    y = -(-(bounds.bottom + half_h) // step) * step
-                    while y <= bounds.top - half_h:
-                        distance = (abs(x - toward.x) + abs(y - toward.y)) * layout.dbu
-                        # Prefer the higher metals by 1 um a level, then the larger feet
-                        cost = distance + 1.0 * (METALS.index(upper) - METALS.index(metal))
-                        found.append((round(cost, 3), -width * height, abs(x), y, metal, width, height, x))
-                        y += step
-                    x += step
-    found.sort()
-    return [(metal, width, height, x, y) for _, _, _, y, metal, width, height, x in found]
+                window = db.Box(-10 ** 9, -10 ** 9, 10 ** 9, 10 ** 9)
+                if radius is not None:
+                    # Look only near the point of this part nearest the aim
+                    x0 = min(max(toward.x, bounds.left), bounds.right)
+                    y0 = min(max(toward.y, bounds.bottom), bounds.top)
+                    window = db.Box(x0 - um(radius), y0 - um(radius), x0 + um(radius), y0 + um(radius))
+                inner_x = grid(max(bounds.left + half_w, window.left), min(bounds.right - half_w, window.right), step)
+                inner_y = grid(max(bounds.bottom + half_h, window.bottom), min(bounds.top - half_h, window.top), step)
+                outer_x = grid(max(bounds.left - reach - half_w, window.left),
+                               min(bounds.right + reach + half_w, window.right), step)
+                outer_y = grid(max(bounds.bottom - reach - half_h, window.bottom),
+                               min(bounds.top + reach + half_h, window.top), step)
+                points = [(x, y) for x in inner_x for y in outer_y] + [(x, y) for x in outer_x for y in inner_y]
+                for x, y in set(points):
+                    foot = db.Box(x - half_w, y - half_h, x + half_w, y + half_h)
+                    neck = None
+                    if not foot.overlaps(bounds):
+                        # Join a foot beside the metal by a straight neck
+                        if bounds.left <= x <= bounds.right:
+                            low, high = sorted((foot.bottom if y > bounds.top else foot.top,
+                                                bounds.top if y > bounds.top else bounds.bottom))
+                            neck = db.Box(x - um(NECK_WIDTH / 2), low, x + um(NECK_WIDTH / 2), high)
+                        else:
+                            low, high = sorted((foot.left if x > bounds.right else foot.right,
+                                                bounds.right if x > bounds.right else bounds.left))
+                            neck = db.Box(low, y - um(NECK_WIDTH / 2), high, y + um(NECK_WIDTH / 2))
+                    if neck is not None and 0 < max(neck.width(), neck.height()) < um(SPACE[metal]):
+                        continue
+                    distance = (abs(x - toward.x) + abs(y - toward.y)) * layout.dbu
+                    # Prefer the higher metals by 1 um a level, feet on the metal, then the larger feet
+                    cost = distance + 1.0 * (METALS.index(upper) - METALS.index(metal))
+                    if neck is not None or not foot.inside(bounds):
+                        cost += 2.0 + 2.0 * max(neck.width(), neck.height()) * layout.dbu if neck else 2.0
+                    found.append((round(cost, 3), -width * height, abs(x), y, metal, width, height, x, neck))
+    found.sort(key=lambda item: item[:4])
+    return [(metal, width, height, x, y, neck) for _, _, _, y, metal, width, height, x, neck in found]
+
+
+def widening(source, toward, sizes, upper):
+    """Yield the candidates near the aim first, then from wider windows."""
+    seen = set()
+    for radius in SEARCH_RADII:
+        for item in candidates(source, toward, sizes, upper, radius):
+            key = item[:5]
+            if key not in seen:
+                seen.add(key)
+                yield item
+
+
+def foot_clear(net, source, metal, foot, neck):
+    """Say whether the foot and its neck, where they leave the pin's metal, keep clear of other nets."""
+    added = db.Region(foot) - source[metal]
+    if neck is not None:
+        added += db.Region(neck)
+    if net.name in MIRRORED:
+        # Take the mirror image only where it lands on the mirror net's own metal
+        image = (db.Region(foot) + (db.Region(neck) if neck is not None else db.Region())).transformed(
+            db.Trans(db.Trans.M90))
+        if image.interacting(MIRROR_SOURCE[0][metal]).is_empty():
+            return False
+        if (db.Region(foot) - source[metal]).is_empty() and not (image - MIRROR_SOURCE[0][metal]).is_empty():
+            return False
+    if added.is_empty():
+        return True
+    if net.name in MIRRORED and added.bbox().left < um(CLEARANCE[metal] / 2):
+        return False
+    if not all(clear(net, metal, polygon.bbox()) for polygon in added.merged().each()):
+        return False
+    return spaced(net, metal, added)
+
+
+def spaced(net, metal, added):
+    """Say whether new metal leaves no gap or notch under the least space to the net's own metal."""
+    space = SPACE[metal]
+    window = added.bbox().enlarged(um(3 * space + 1), um(3 * space + 1))
+    local = (net.metal[metal] & db.Region(window)) + added
+    local.merge()
+    faults = local.space_check(um(space)).polygons() + local.notch_check(um(space)).polygons()
+    return faults.interacting(added.sized(um(space))).is_empty()
 
 
 def land(net, source, toward, sizes, upper, check=None):
     """Draw a via stack from a pin's own metal up to upper, as near toward as the blocks allow."""
-    tried = 0
-    for metal, width, height, x, y in candidates(source, toward, sizes, upper):
+    for metal, width, height, x, y, neck in widening(source, toward, sizes, upper):
         foot = db.Box(x - um(width / 2), y - um(height / 2), x + um(width / 2), y + um(height / 2))
-        if not (db.Region(foot) - source[metal]).is_empty():
-            continue
-        tried += 1
-        if tried > 4000:
-            break
-        if not fits(net, foot, metal, upper):
+        if not foot_clear(net, source, metal, foot, neck) or not fits(net, foot, metal, upper):
             continue
         stack = pads(foot, metal, upper)
         if check is not None and not check(stack[upper]):
@@ -268,16 +367,30 @@ def land(net, source, toward, sizes, upper, check=None):
         for lower, higher in zip(names, names[1:]):
             if cuts(lower, stack[lower], stack[higher]) == 0:
                 fail("no cut fits between %s and %s for %s" % (lower, higher, net.name))
+        if not (db.Region(foot) - source[metal]).is_empty():
+            draw(net, metal, foot)
+        if neck is not None:
+            draw(net, metal, neck)
         for metal_name in names[1:]:
             draw(net, metal_name, stack[metal_name])
+        feet.append((net.name, metal, foot))
         return stack[upper]
     fail("no landing for %s up to %s near %.2f, %.2f" % (net.name, upper, toward.x * layout.dbu,
                                                           toward.y * layout.dbu))
 
 
+def fits_anywhere(net, source, toward, upper):
+    """Say whether some foot of a pin takes a stack up to upper."""
+    for metal, width, height, x, y, neck in widening(source, toward, COLLECTOR_FEET, upper):
+        foot = db.Box(x - um(width / 2), y - um(height / 2), x + um(width / 2), y + um(height / 2))
+        if foot_clear(net, source, metal, foot, neck) and fits(net, foot, metal, upper):
+            return True
+    return False
+
+
 def clear(net, metal, box):
     keep = db.Region(box).sized(um(CLEARANCE[metal]))
-    return (obstacles(net, metal) & keep).is_empty()
+    return obstacles(net, metal, keep).is_empty()
 
 
 def segment(x1, y1, x2, y2, width, end=None):
@@ -333,34 +446,107 @@ half_width = max(max(abs(b.cell.bbox().transformed(b.trans).left), b.cell.bbox()
                  for b in blocks.values()) * layout.dbu
 
 # Tail
-# Take the tail straight down on Metal2 from the core's tail bus onto the bias's tail line.
+# Take the tail from the core's tail bus down over the followers to the bias's tail line on
+# two TopMetal2 straps, one each side, clear of colp and coln.
 print("drawing the nets")
 tail = Net("tail", [(core, "tail"), (bias, "tail")])
-_, bias_tail = bias.label("tail")
-foot = land(tail, core.net("tail"), bias_tail, [TAIL_FOOT], "m2")
-x, y = centre_of(foot)
-wire(tail, "m2", x, y, x, bias_tail.y * layout.dbu, TAIL_WIDTH, end=TAIL_FOOT[1] / 2)
+for side in (1, -1):
+    _, point = core.label("tail")
+    upper = land(tail, core.net("tail"), db.Point(um(side * TAIL_X), point.y), [TAIL_FOOT], "tm2")
+    lower = land(tail, bias.net("tail"), db.Point(um(side * TAIL_X), bias.label("tail")[1].y), [TAIL_FOOT], "tm2")
+    x1, y1 = centre_of(upper)
+    x2, y2 = centre_of(lower)
+    wire(tail, "tm2", x1, y1, x1, y2, TAIL_WIDTH)
+    if abs(x2 - x1) > 1e-6:
+        wire(tail, "tm2", x1, y2, x2, y2, TAIL_WIDTH)
 
 # Collector lines
 # Land colp on TopMetal2 at the point of each block nearest the next block's landing, and
-# run it on TopMetal2 with the least length. coln is its mirror image.
-COLLECTOR_FEET = [(2.0, 2.0), (2.0, 0.8), (0.8, 2.0), (0.8, 0.8)]
-lengths = {}
-for name in ("colp", "coln"):
-    net = Net(name, [(core, name), (output, name), (cmfb, name)])
-    at_output = land(net, output.net(name), core.label(name)[1], COLLECTOR_FEET, "tm2")
-    at_core = land(net, core.net(name), at_output.center(), COLLECTOR_FEET, "tm2")
-    at_cmfb = land(net, cmfb.net(name), at_output.center(), COLLECTOR_FEET, "tm2")
+# run it on TopMetal2 with the least length, down from the core to the followers and up from
+# the core to the sense resistors. coln is its mirror image.
+COLLECTOR_FEET = [(2.0, 2.0), (2.0, 0.8), (0.8, 2.0), (0.8, 0.8), (0.62, 0.62)]
+JOG_LENGTH = 3.0
+MIRROR = {"colp": "coln"}
+
+
+def land_apart(net, block, label, toward):
+    """Land a collector line on TopMetal2, first jogging it out on Metal5 where its pin is too near the axis."""
+    source = block.net(label)
+    MIRROR_SOURCE[0] = block.net(MIRROR[label])
+    if fits_anywhere(net, source, toward, "tm2"):
+        return land(net, source, toward, COLLECTOR_FEET, "tm2")
+    # Jog outwards on Metal5, away from the mirror net, to where a TopMetal2 pad fits
+    foot = land(net, source, block.label(label)[1], COLLECTOR_FEET, "m5")
+    x, y = centre_of(foot)
+    side = 1 if x > 0 else -1
+    wire(net, "m5", x, y, x + side * JOG_LENGTH, y, PAD_MIN["m5"])
+    jog = {m: db.Region() for m in METALS}
+    jog["m5"] = db.Region(segment(x, y, x + side * JOG_LENGTH, y, PAD_MIN["m5"]))
+    MIRROR_SOURCE[0] = {m: region.transformed(db.Trans(db.Trans.M90)) for m, region in jog.items()}
+    return land(net, jog, toward, [(0.62, 0.62)], "tm2")
+
+
+def run(net, start, end, width):
+    """Join two landings on TopMetal2, first along y from the start, and return the length."""
+    x1, y1 = centre_of(start)
+    x2, y2 = centre_of(end)
     length = 0.0
-    for start, end in ((at_core, at_output), (at_output, at_cmfb)):
-        x1, y1 = centre_of(start)
-        x2, y2 = centre_of(end)
-        if abs(y2 - y1) > 1e-6:
-            length += wire(net, "tm2", x1, y1, x1, y2, SIGNAL_WIDTH)
-        if abs(x2 - x1) > 1e-6:
-            length += wire(net, "tm2", x1, y2, x2, y2, SIGNAL_WIDTH)
-    lengths[name] = length
-    print("  %s runs %.2f um on TopMetal2" % (name, length))
+    if abs(y2 - y1) > 1e-6:
+        length += wire(net, "tm2", x1, y1, x1, y2, width)
+    if abs(x2 - x1) > 1e-6:
+        length += wire(net, "tm2", x1, y2, x2, y2, width)
+    return length
+
+
+colp = Net("colp", [(core, "colp"), (output, "colp"), (cmfb, "colp")])
+marks = ({m: len(drawn[m]) for m in METALS}, len(cut_shapes), len(feet))
+core_box = core.cell.bbox().transformed(core.trans)
+at_output = land_apart(colp, output, "colp", db.Point(0, core_box.bottom))
+at_core_low = land_apart(colp, core, "colp", at_output.center())
+at_cmfb = land_apart(colp, cmfb, "colp", db.Point(0, core_box.top))
+at_core_high = land_apart(colp, core, "colp", at_cmfb.center())
+down = run(colp, at_core_low, at_output, SIGNAL_WIDTH)
+up = run(colp, at_core_high, at_cmfb, SIGNAL_WIDTH)
+
+# Draw coln as the mirror image of colp, on coln's own metal in each block
+coln = Net("coln", [(core, "coln"), (output, "coln"), (cmfb, "coln")])
+mirror = db.Trans(db.Trans.M90)
+for metal in METALS:
+    for name, shapes in drawn[metal][marks[0][metal]:]:
+        image = shapes.bbox().transformed(mirror)
+        if not clear(coln, metal, image):
+            fail("the mirror image of colp meets another net on %s at %s" % (metal, image.to_dtype(layout.dbu)))
+        draw(coln, metal, image)
+for name, metal, foot in feet[marks[2]:]:
+    image = foot.transformed(mirror)
+    if not (db.Region(image) - coln.metal[metal]).is_empty():
+        fail("the mirror image of a colp landing at %s is not on coln" % image.to_dtype(layout.dbu))
+for number, box in cut_shapes[marks[1]:]:
+    cut_shapes.append((number, box.transformed(mirror)))
+print("  colp and coln each run %.2f um on TopMetal2 down to the followers and %.2f um up to the sense"
+      " resistors, mirror images of each other" % (down, up))
+
+# Links between the followers and the bias
+# Take lssink, and regsink with passgate, straight across the gap on Metal3 from the
+# followers' pin row onto the bias's collector risers.
+gap_y = (output.cell.bbox().transformed(output.trans).bottom * layout.dbu
+         + bias.cell.bbox().transformed(bias.trans).top * layout.dbu) / 2
+for name, labels in (("lssink", ["lssink"]), ("regsink", ["regsink", "passgate"])):
+    net = Net(name, [(output, label) for label in labels] + [(bias, name)])
+    metal, target = bias.label(name)
+    tx, ty = target.x * layout.dbu, target.y * layout.dbu
+    for label in labels:
+        pin_metal, point = output.label(label)
+        if pin_metal != "m3" or metal != "m2":
+            fail("the %s link expects the followers' pin on Metal3 and the bias's on Metal2" % name)
+        px, py = point.x * layout.dbu, point.y * layout.dbu
+        wire(net, "m3", px, py, px, gap_y, LINK_WIDTH)
+        wire(net, "m3", px, gap_y, tx, gap_y, LINK_WIDTH)
+    wire(net, "m3", tx, gap_y, tx, ty, LINK_WIDTH)
+    via = centred(tx, ty, 0.5, 0.5)
+    if not (db.Region(via) - bias.net(name)["m2"]).is_empty():
+        fail("the %s link does not land on the bias's riser" % name)
+    cuts("m2", via, via)
 
 # Channels beside the blocks
 # Run each net between blocks in a TopMetal1 channel outside the blocks on its own side, and
@@ -368,39 +554,39 @@ for name in ("colp", "coln"):
 # supplies have a channel on both sides, vcc joined by a bar over the top and gnd by a bar
 # under the bottom.
 CHANNELS = {
-    1: [("outp", SINK_WIDTH), ("lssink", SIGNAL_WIDTH), ("otatail", SIGNAL_WIDTH), ("vcc", SUPPLY_WIDTH),
-        ("gnd", SUPPLY_WIDTH)],
-    -1: [("outn", SINK_WIDTH), ("regsink", SIGNAL_WIDTH), ("steer", SIGNAL_WIDTH), ("vcc", SUPPLY_WIDTH),
-         ("gnd", SUPPLY_WIDTH)],
+    1: [("outp", SINK_WIDTH), ("otatail", SIGNAL_WIDTH), ("steer", SIGNAL_WIDTH), ("ccm", SIGNAL_WIDTH),
+        ("vcc", SUPPLY_WIDTH), ("gnd", SUPPLY_WIDTH)],
+    -1: [("outn", SINK_WIDTH), ("vcc", SUPPLY_WIDTH), ("gnd", SUPPLY_WIDTH)],
 }
 NETS = {
     "outp": ([(output, "outp"), (bias, "sinkp")], SINK_FOOT),
     "outn": ([(output, "outn"), (bias, "sinkn")], SINK_FOOT),
-    "regsink": ([(output, "regsink"), (output, "passgate"), (bias, "regsink")], SMALL_FOOT),
-    "lssink": ([(output, "lssink"), (bias, "lssink")], SMALL_FOOT),
     "otatail": ([(cmfb, "otatail"), (bias, "otatail")], SMALL_FOOT),
     "steer": ([(cmfb, "steer"), (bias, "steer")], SMALL_FOOT),
+    "ccm": ([(cmfb, "ccm"), (output, "ccm")], SMALL_FOOT),
     "vcc": ([(core, "vcc"), (output, "vcc"), (cmfb, "vcc"), (bias, "vcc")], SUPPLY_FOOT),
     "gnd": ([(core, "gnd"), (output, "gnd"), (cmfb, "gnd"), (bias, "gnd")], SUPPLY_FOOT),
 }
+CHANNELS_OF = {}
+for side, entries in CHANNELS.items():
+    for name, _ in entries:
+        CHANNELS_OF.setdefault(name, []).append(side)
 channel_x = {}
 for side, entries in CHANNELS.items():
     x = half_width + CHANNEL_START
     for name, width in entries:
         channel_x[(name, side)] = side * (x + width / 2)
         x += width + CHANNEL_SPACE
-# Take the pins at the bias's lower edge straight down to tracks under it, the outermost pin
-# on the highest track, so that no track crosses another pin's drop.
+
+# Take otatail, which leaves the bias beside the sink line, down through the bias to a track
+# under it
 bias_bottom = bias.cell.bbox().transformed(bias.trans).bottom * layout.dbu
-DOWN = [(bias, "sinkp"), (bias, "sinkn"), (bias, "lssink"), (bias, "regsink"), (bias, "otatail")]
+DOWN = [(bias, "otatail")]
 track_y = {}
-for side in (1, -1):
-    here = [(abs(block.label(label)[1].x), label) for block, label in DOWN if block.label(label)[1].x * side > 0]
-    level = bias_bottom - CHANNEL_START
-    for _, label in sorted(here, reverse=True):
-        width = SINK_WIDTH if label.startswith("sink") else SIGNAL_WIDTH
-        track_y[label] = level - width / 2
-        level -= width + CHANNEL_SPACE
+level = bias_bottom - CHANNEL_START
+for block, label in DOWN:
+    track_y[label] = level - SIGNAL_WIDTH / 2
+    level -= SIGNAL_WIDTH + CHANNEL_SPACE
 nets = {}
 spans = {}
 for name, (pins, foot_size) in NETS.items():
@@ -413,15 +599,16 @@ for name, (pins, foot_size) in NETS.items():
             reach += shapes
         reach = reach.bbox()
         # Feed a pin from each side that its metal reaches
-        sides = [side for side in (1, -1) if (name, side) in channel_x and reach.center().x * side > -reach.width() / 4]
+        sides = [side for side in (1, -1) if (name, side) in channel_x
+                 and (reach.center().x * side > -reach.width() / 4 or len(CHANNELS_OF[name]) == 1)]
         if not sides:
             fail("pin %s of %s has no channel on its side" % (label, block.name))
         _, point = block.label(label)
-        feet = [foot_size, (foot_size[1], foot_size[0]), SMALL_FOOT, (0.6, 0.6), (0.4, 0.4)]
+        sizes = [foot_size, (foot_size[1], foot_size[0]), SMALL_FOOT, (0.6, 0.6), (0.4, 0.4)]
         for side in sides:
             x_channel = channel_x[(name, side)]
             width = dict(CHANNELS[side])[name]
-            if label in track_y and block is bias:
+            if (block, label) in DOWN:
                 y_track = track_y[label]
 
                 def down_clear(head):
@@ -429,9 +616,7 @@ for name, (pins, foot_size) in NETS.items():
                     return (clear(net, "tm2", segment(x, y, x, y_track, width))
                             and clear(net, "tm2", segment(x, y_track, x_channel, y_track, width)))
 
-                # Aim at the middle of the pin's line, clear of the pins at the bias's corners
-                middle = source[block.label(label)[0]].interacting(db.Region(db.Box(point, point))).bbox().center()
-                head = land(net, source, db.Point(middle.x, um(bias_bottom)), feet, "tm2", down_clear)
+                head = land(net, source, db.Point(point.x, um(bias_bottom)), sizes, "tm2", down_clear)
                 x, y = centre_of(head)
                 wire(net, "tm2", x, y, x, y_track, width)
                 wire(net, "tm2", x, y_track, x_channel, y_track, width)
@@ -439,12 +624,13 @@ for name, (pins, foot_size) in NETS.items():
             else:
                 def side_clear(head):
                     x, y = centre_of(head)
-                    return clear(net, "tm2", segment(x, y, x_channel, y, head.height() * layout.dbu))
+                    stub = head.height() * layout.dbu
+                    return clear(net, "tm2", segment(x, y, x_channel, y, stub, max(stub, width) / 2))
 
-                head = land(net, source, db.Point(um(x_channel), point.y), feet, "tm2", side_clear)
+                head = land(net, source, db.Point(um(x_channel), point.y), sizes, "tm2", side_clear)
                 x, y = centre_of(head)
                 stub = head.height() * layout.dbu
-                wire(net, "tm2", x, y, x_channel, y, stub)
+                wire(net, "tm2", x, y, x_channel, y, stub, end=max(stub, width) / 2)
             crossing = centred(x_channel, y, width, stub)
             cuts("tm1", crossing, crossing)
             spans.setdefault((name, side), []).append(y)
