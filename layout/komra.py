@@ -47,9 +47,12 @@ GAP = 3.0
 STACK = [("komra_bias", "M90"), ("komra_output", "M0"), ("komra_core", "R0"), ("komra_cmfb", "R0")]
 ORIENTATIONS = {"R0": db.Trans.R0, "R180": db.Trans.R180, "M0": db.Trans.M0, "M90": db.Trans.M90}
 
-# Wire widths in um
-# The DC nets are sized for their currents at fast_cold against the ratings of the SG13G2
-# Process Specification, section 2.15, with Metal2 to Metal5 taken at 1 mA per um.
+# Wire widths and landing feet in um
+# Size the DC nets for their currents at fast_cold against the ratings of the SG13G2 Process
+# Specification, section 2.15, with Metal2 to Metal5 taken at 1 mA per um and 0.4 mA a cut.
+# The tail's 9.6 mA takes two straps, and vcc's and gnd's 17 mA a landing each side of a
+# block. A 3 by 3 foot holds 36 cuts of Via1 to Via4 (14 mA), 9 of TopVia1 (13 mA) and one
+# of TopVia2 (10 mA), and a 3 by 4.5 foot 54, 12 and two of them.
 TAIL_WIDTH = 2.0
 TAIL_FOOT = (3.0, 3.0)
 TAIL_X = 20.0
@@ -467,6 +470,10 @@ for side in (1, -1):
 COLLECTOR_FEET = [(2.0, 2.0), (2.0, 0.8), (0.8, 2.0), (0.8, 0.8), (0.62, 0.62)]
 JOG_LENGTH = 3.0
 MIRROR = {"colp": "coln"}
+# Run colp 6 um from the axis, since colp and coln swing in opposite phase and their coupling
+# counts twice. At the least length they would run 2.5 um apart. Lanes at 3, 4.5, 6, 7 and 9 um
+# gave 9.48, 9.51, 9.55, 9.54 and 9.52 GHz of HG bandwidth at slow_hot on the extracted IP.
+LANE = 6.0
 
 
 def land_apart(net, block, label, toward):
@@ -487,14 +494,14 @@ def land_apart(net, block, label, toward):
 
 
 def run(net, start, end, width):
-    """Join two landings on TopMetal2, first along y from the start, and return the length."""
+    """Join two landings on TopMetal2 along a lane off the axis, and return the length."""
     x1, y1 = centre_of(start)
     x2, y2 = centre_of(end)
+    lane = max(x1, x2, LANE)
     length = 0.0
-    if abs(y2 - y1) > 1e-6:
-        length += wire(net, "tm2", x1, y1, x1, y2, width)
-    if abs(x2 - x1) > 1e-6:
-        length += wire(net, "tm2", x1, y2, x2, y2, width)
+    for xa, ya, xb, yb in ((x1, y1, lane, y1), (lane, y1, lane, y2), (lane, y2, x2, y2)):
+        if abs(xb - xa) + abs(yb - ya) > 1e-6:
+            length += wire(net, "tm2", xa, ya, xb, yb, width)
     return length
 
 
@@ -525,6 +532,9 @@ for number, box in cut_shapes[marks[1]:]:
     cut_shapes.append((number, box.transformed(mirror)))
 print("  colp and coln each run %.2f um on TopMetal2 down to the followers and %.2f um up to the sense"
       " resistors, mirror images of each other" % (down, up))
+for place, box in (("core, lower", at_core_low), ("followers", at_output), ("core, upper", at_core_high),
+                   ("sense resistors", at_cmfb)):
+    print("  colp lands at %.2f, %.2f at the %s" % (centre_of(box) + (place,)))
 
 # Links between the followers and the bias
 # Take lssink, and regsink with passgate, straight across the gap on Metal3 from the
@@ -670,6 +680,31 @@ for name, side in (("outp", 1), ("outn", -1)):
     pin(name, "tm1", centred(channel_x[(name, side)], high - width, width, 2 * width))
 for name, y in bar_y.items():
     pin(name, "tm1", centred(0.0, y, 2 * SUPPLY_WIDTH, SUPPLY_WIDTH))
+
+# Inner net names
+# Copy each block's labels of inner nets into the top cell under the instance's name in
+# circuit/komra.sp, such as xcore_ep1, since the flat extraction keeps only the top cell's
+# names and the benches' operating point guesses name these nets.
+instances = {}
+ports = {}
+for line in open(os.path.join(ROOT, "circuit", "komra.sp")):
+    fields = line.split()
+    if fields and fields[0].lower().startswith("x") and fields[-1] in blocks:
+        instances[fields[-1]] = fields[0].lower()
+for name in blocks:
+    for line in open(os.path.join(ROOT, "circuit", name + ".sp")):
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports[name] = set(fields[2:])
+for name, block in blocks.items():
+    if name not in instances or name not in ports:
+        fail("circuit/komra.sp or circuit/%s.sp does not name %s" % (name, name))
+    for text, places in block.labels.items():
+        if text in ports[name]:
+            continue
+        for metal, point in places:
+            label = db.Text("%s_%s" % (instances[name], text), db.Trans(block.trans * point - db.Point()))
+            top.shapes(index(LAYER[metal], TEXT)).insert(label)
 
 # Write the GDS
 os.makedirs(GDS, exist_ok=True)
