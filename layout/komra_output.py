@@ -21,32 +21,41 @@ GRID = 0.005
 
 # Row geometry, followers centred at y = 0
 # The npn13G2 cells overlap their outer Activ rings at this pitch, as in komra_core.
-PITCH = 5.8
+PITCH = 5.0
 FIRST_X = 3.9
 # Slot pattern from the axis outwards: A is p on the right half and n on the left, B the other way,
 # so that each side is common-centroid about the axis and the mirror maps side p onto side n.
 SLOTS = "ABBAABBAABBA"
 ROW_EDGE = FIRST_X + PITCH * (FOLLOWERS_A_SIDE - 1) + 3.35
 
-# Base lines on Metal5, far from the substrate and narrow, line A over the bases and line B
-# 3.5 um below it, since colp and coln swing in opposite phase and their coupling counts twice
+# Base lines on Metal5, far from the substrate and narrow, each over an output line of its own
+# side. The follower keeps that line in phase with the base, so the line under it takes the base
+# line's fringe field without loading the collector. Line A runs over the low output band above
+# the row and line B over a shield strip below it, which also keeps colp and coln, which swing
+# in opposite phase, more than the coupling halo apart.
 BASE_Y = -1.14
-BASE_A_Y, BASE_B_Y, BASE_WIDTH = BASE_Y, BASE_Y - 3.5, 0.2
-BASE_CROSS_X = 1.0
+BASE_A_Y, BASE_B_Y, BASE_WIDTH = 5.4, -4.0, 0.2
+# Run the verticals at the axis over the Metal4 crossing of their own output, clear of the other's
+BASE_CROSS_X = 1.6
+UNDER_X = 2.6
+SHIELD = (-6.0, -2.6)
+SHIELD_START = 3.2
 
-# Collector supply bus on TopMetal1 over the collectors
-VFC_BUS = (0.7, 3.3)
+# Collector supply bus on TopMetal1 over the collectors, fed by a stack on the outer side of each follower
+VFC_BUS = (1.2, 2.9)
 VFC_PAD = (1.2, 2.8)
+COLLECTOR_TOP = 2.0
+STACK_OFFSET = 2.9
 
-# Output bands on Metal3 and Metal4, for the side's whole current at fast_cold
-LOW_BAND = (4.2, 8.2)
-HIGH_BAND = (10.2, 14.2)
+# Output bands on Metal3, for the side's whole current at fast_cold
+LOW_BAND = (3.1, 7.7)
+HIGH_BAND = (9.4, 13.4)
 BAND_END = ROW_EDGE - 0.05
 CROSS_HALF = 1.0
 BAND_START = 2.0
 
 # Pass device above the row, drain half towards the row and source half towards the supply rail
-PASS_Y = 16.2
+PASS_Y = 15.4
 PASS_FINGER_PITCH = 0.78
 PASS_WIDTH = 50.22
 PASS_X = -PASS_WIDTH / 2
@@ -54,8 +63,9 @@ DRAIN_PLATE = (PASS_Y, PASS_Y + 4.6)
 SOURCE_PLATE = (PASS_Y + 5.4, PASS_Y + 10.0)
 DRAIN_TOP_METAL = (PASS_Y, PASS_Y + 4.0)
 SOURCE_TOP_METAL_BOTTOM = PASS_Y + 5.8
-VFC_STRAPS = (-20.0, -5.0, 5.0, 20.0)
-VFC_STRAP_WIDTH = 3.0
+# Feed the bus at two places only, since each strap crosses a base line
+VFC_STRAPS = (-12.0, 12.0)
+VFC_STRAP_WIDTH = 1.7
 
 # Small devices beside the pass device, and the supply capacitor on the other side
 SENSE_X, LEVEL_SHIFT_X, SMALL_Y = 36.0, 45.0, PASS_Y
@@ -65,7 +75,7 @@ CAP_X, CAP_Y = -62.0, PASS_Y
 RAIL = (PASS_Y + 32.5, PASS_Y + 36.5)
 PIN_Y = (RAIL[1] + 0.9, RAIL[1] + 1.9)
 GROUND_RAIL = (-8.4, -6.4)
-GROUND_COLUMN = (71.8, 73.5)
+GROUND_COLUMN = (ROW_EDGE + 0.8, ROW_EDGE + 2.5)
 PIN_X = {"passgate": 0.0, "regsink": 3.0, "lssink": 6.0, "ccm": 9.0}
 TRACKS = {"regsink": PASS_Y + 13.8, "lssink": PASS_Y + 15.8, "ccm": PASS_Y + 17.8}
 
@@ -195,49 +205,61 @@ for side in (-1, 1):
         x0 = side * (FIRST_X + PITCH * index)
         place(follower, x0, 0.0)
 
-        # Take the base straight up from its strip, and on Metal4 down to line B
-        for metal in (METAL2, METAL3, METAL4):
-            rect(metal, x0 - 0.36, BASE_Y - 0.1, x0 + 0.36, BASE_Y + 0.1)
-        for cut in (VIA1, VIA2, VIA3):
-            rect(cut, x0 - 0.095, BASE_Y - 0.095, x0 + 0.095, BASE_Y + 0.095)
+        # Take the base from its strip on a Metal4 riser that runs over the emitter strap of its own
+        # follower, up to line A or down to line B. The strap keeps the riser off the substrate too.
+        if slot == "A":
+            xv = xb = x0 + side * 0.49
+        else:
+            xv, xb = x0 + side * 0.62, x0 - side * 0.49
+        rect(METAL2, xv - 0.36, BASE_Y - 0.1, xv + 0.36, BASE_Y + 0.1)
+        rect(METAL3, min(xv, xb) - 0.36, BASE_Y - 0.1, max(xv, xb) + 0.36, BASE_Y + 0.1)
+        rect(VIA1, xv - 0.095, BASE_Y - 0.095, xv + 0.095, BASE_Y + 0.095)
+        rect(VIA2, xv - 0.095, BASE_Y - 0.095, xv + 0.095, BASE_Y + 0.095)
+        rect(VIA3, xb - 0.095, BASE_Y - 0.095, xb + 0.095, BASE_Y + 0.095)
         base_y = BASE_A_Y if slot == "A" else BASE_B_Y
-        if slot == "B":
-            rect(METAL4, x0 - 0.1, BASE_B_Y, x0 + 0.1, BASE_Y)
-            rect(METAL4, x0 - 0.36, BASE_B_Y - 0.1, x0 + 0.36, BASE_B_Y + 0.1)
-        rect(VIA4, x0 - 0.095, base_y - 0.095, x0 + 0.095, base_y + 0.095)
+        rect(METAL4, xb - 0.1, min(base_y, BASE_Y) - 0.15, xb + 0.1, max(base_y, BASE_Y) + 0.15)
+        rect(VIA4, xb - 0.095, base_y - 0.095, xb + 0.095, base_y + 0.095)
 
-        # Take the collector up to the supply bus on TopMetal1
-        rect(METAL1, x0 - 0.925, 1.01, x0 + 0.925, VFC_PAD[1])
-        inner, outer = x0 - side * 0.925, x0 - side * 0.25
-        stack(inner, VFC_PAD[0], outer, VFC_PAD[1], METAL1, METAL5, space=0.22)
-        centre = snap((inner + outer) / 2)
-        rect(TOPVIA1, centre - 0.21, 1.79, centre + 0.21, 2.21)
+        # Take the collector out to the stack on its outer side and up to the supply bus
+        xm = x0 + side * STACK_OFFSET
+        rect(METAL1, x0 - side * 0.925, 1.01, xm + side * 0.45, COLLECTOR_TOP)
+        stack(xm - 0.45, VFC_PAD[0], xm + 0.45, VFC_PAD[1], METAL1, METAL5, space=0.22)
+        rect(TOPVIA1, snap(xm) - 0.21, 1.79, snap(xm) + 0.21, 2.21)
 
-        # Take the emitter up its Metal2 strap to its output band
+        # Take the emitter up its Metal2 strap to its output band, and for line B down the other
+        # half of the emitter to the shield
         band = LOW_BAND if slot == "A" else HIGH_BAND
         near, far = x0 + side * 0.05, x0 + side * 0.925
         rect(METAL2, near, 0.0, far, band[1])
         vias(VIA2, near, band[0], far, band[1], space=0.22)
+        if slot == "B":
+            rect(METAL2, x0 - side * 0.05, SHIELD[0], x0 - side * 0.925, 0.0)
+            vias(VIA2, x0 - side * 0.05, SHIELD[0], x0 - side * 0.925, SHIELD[1], space=0.22)
 
-# Base lines, which swap heights at the axis so that each net has half its length at each
-# Line A is colp on the right and coln on the left. colp jogs down on Metal5 at the axis, and
+# Base lines, which swap sides at the axis so that each net has half its length on each
+# Line A is colp on the right and coln on the left. colp runs down on Metal5 at the axis, and
 # coln crosses under it on Metal3.
 line_end = FIRST_X + PITCH * (FOLLOWERS_A_SIDE - 1)
 half = BASE_WIDTH / 2
 rect(METAL5, BASE_CROSS_X - half, BASE_A_Y - half, ROW_EDGE, BASE_A_Y + half)
 rect(METAL5, BASE_CROSS_X - half, BASE_B_Y - half, BASE_CROSS_X + half, BASE_A_Y + half)
 rect(METAL5, -line_end - 0.36, BASE_B_Y - half, BASE_CROSS_X + half, BASE_B_Y + half)
-rect(METAL5, 2.0 - 0.195, BASE_B_Y - half, line_end + 0.36, BASE_B_Y + half)
-rect(METAL5, -ROW_EDGE, BASE_A_Y - half, -2.0 + 0.195, BASE_A_Y + half)
-pad(2.0, BASE_B_Y, METAL3, METAL5)
-pad(-2.0, BASE_A_Y, METAL3, METAL5)
-rect(METAL3, 2.0 - half, BASE_B_Y, 2.0 + half, BASE_A_Y + half)
-rect(METAL3, -2.0, BASE_A_Y - half, 2.0 + half, BASE_A_Y + half)
+rect(METAL5, UNDER_X - 0.195, BASE_B_Y - half, line_end + 0.36, BASE_B_Y + half)
+rect(METAL5, -ROW_EDGE, BASE_A_Y - half, -BASE_CROSS_X + half, BASE_A_Y + half)
+pad(UNDER_X, BASE_B_Y, METAL3, METAL5)
+pad(-BASE_CROSS_X, 0.0, METAL3, METAL5)
+rect(METAL3, UNDER_X - half, BASE_B_Y, UNDER_X + half, 0.0)
+rect(METAL3, -BASE_CROSS_X, -half, UNDER_X + half, half)
+rect(METAL5, -BASE_CROSS_X - half, 0.0, -BASE_CROSS_X + half, BASE_A_Y)
 label(METAL5, "colp", ROW_EDGE - 1.5, BASE_A_Y - half, ROW_EDGE, BASE_A_Y + half)
 label(METAL5, "coln", -ROW_EDGE, BASE_A_Y - half, -ROW_EDGE + 1.5, BASE_A_Y + half)
 
+# Shield strips under line B, on the output of the same side
+for side in (-1, 1):
+    rect(METAL3, side * SHIELD_START, SHIELD[0], side * BAND_END, SHIELD[1])
+
 # Collector supply bus
-rect(TOPMETAL1, -ROW_EDGE, VFC_BUS[0], ROW_EDGE, VFC_BUS[1])
+rect(TOPMETAL1, -ROW_EDGE - 0.3, VFC_BUS[0], ROW_EDGE + 0.3, VFC_BUS[1])
 # Name the net as the schematic does, since the benches' operating point guesses name it
 top.shapes(layout.layer(TOPMETAL1[0], TEXT)).insert(db.DText("vfc", db.DTrans(db.DVector(0.0, snap(sum(VFC_BUS) / 2)))))
 
@@ -248,12 +270,11 @@ print("drawing the output bands")
 for side in (-1, 1):
     for band in (LOW_BAND, HIGH_BAND):
         rect(METAL3, side * BAND_START, band[0], side * BAND_END, band[1])
-        rect(METAL4, side * BAND_START, band[0], side * BAND_END, band[1])
-        vias(VIA3, side * BAND_START, band[0], side * BAND_END, band[1])
-# outp crossing on Metal4, outn crossing on Metal3
-rect(METAL4, -CROSS_HALF, LOW_BAND[0], BAND_START, LOW_BAND[1])
+rect(METAL4, -CROSS_HALF, LOW_BAND[0], BAND_START + 0.8, LOW_BAND[1])
 rect(METAL4, -CROSS_HALF, LOW_BAND[0], CROSS_HALF, HIGH_BAND[1])
-rect(METAL4, -BAND_START, HIGH_BAND[0], CROSS_HALF, HIGH_BAND[1])
+rect(METAL4, -BAND_START - 0.8, HIGH_BAND[0], CROSS_HALF, HIGH_BAND[1])
+vias(VIA3, BAND_START, LOW_BAND[0], BAND_START + 0.8, LOW_BAND[1])
+vias(VIA3, -BAND_START - 0.8, HIGH_BAND[0], -BAND_START, HIGH_BAND[1])
 rect(METAL3, -CROSS_HALF, HIGH_BAND[0], BAND_START, HIGH_BAND[1])
 rect(METAL3, -CROSS_HALF, LOW_BAND[0], CROSS_HALF, HIGH_BAND[1])
 rect(METAL3, -BAND_START, LOW_BAND[0], CROSS_HALF, LOW_BAND[1])
@@ -389,7 +410,7 @@ print("drawing the ground")
 rect(METAL1, -GROUND_COLUMN[1], GROUND_RAIL[0], GROUND_COLUMN[1], GROUND_RAIL[1])
 rect(METAL2, -GROUND_COLUMN[1], GROUND_RAIL[0], GROUND_COLUMN[1], GROUND_RAIL[1])
 vias(VIA1, -GROUND_COLUMN[1], GROUND_RAIL[0], GROUND_COLUMN[1], GROUND_RAIL[1])
-for k in range(-12, 13):
+for k in range(-10, 11):
     tap(6.0 * k, (GROUND_RAIL[0] + GROUND_RAIL[1]) / 2, "p")
 for side in (-1, 1):
     rect(METAL1, side * GROUND_COLUMN[0], GROUND_RAIL[0], side * GROUND_COLUMN[1], PASS_Y + 25.0)
