@@ -20,7 +20,8 @@ PIN, TEXT = 2, 25
 GRID = 0.005
 
 # Row geometry, followers centred at y = 0
-# The npn13G2 cells overlap their outer Activ rings at this pitch, as in komra_core.
+# The npn13G2 cells overlap their outer Activ rings at this pitch, which the deck accepts. The
+# pitch is tighter than komra_core's, since every um of row is two um of base line.
 PITCH = 5.0
 FIRST_X = 3.9
 # Slot pattern from the axis outwards: A is p on the right half and n on the left, B the other way,
@@ -56,7 +57,6 @@ BAND_START = 2.0
 
 # Pass device above the row, drain half towards the row and source half towards the supply rail
 PASS_Y = 15.4
-PASS_FINGER_PITCH = 0.78
 PASS_WIDTH = 50.22
 PASS_X = -PASS_WIDTH / 2
 DRAIN_PLATE = (PASS_Y, PASS_Y + 4.6)
@@ -291,18 +291,14 @@ for k, strip in enumerate(strips):
     else:
         cut_column(VIA2, strip, SOURCE_PLATE[0] + 0.3, SOURCE_PLATE[1] - 0.3)
 plate_left, plate_right = strips[0] - 0.25, strips[-1] + 0.25
-for bottom_y, top_y, top_metal_bottom, top_metal_top in ((DRAIN_PLATE[0], DRAIN_PLATE[1], DRAIN_TOP_METAL[0], DRAIN_TOP_METAL[1]),
-                                                         (SOURCE_PLATE[0], SOURCE_PLATE[1], SOURCE_TOP_METAL_BOTTOM, SOURCE_PLATE[1])):
+# Drain and source plates on Metal3 to Metal5, with the drain plate joined to TopMetal1
+for bottom_y, top_y in (DRAIN_PLATE, SOURCE_PLATE):
     for metal in (METAL3, METAL4, METAL5):
         rect(metal, plate_left, bottom_y, plate_right, top_y)
     vias(VIA3, plate_left, bottom_y, plate_right, top_y)
     vias(VIA4, plate_left, bottom_y, plate_right, top_y)
-    if top_y < DRAIN_PLATE[1] + 0.1:
-        top_vias(plate_left, top_metal_bottom, plate_right, min(top_y, top_metal_top))
-    else:
-        top_vias(plate_left, top_metal_bottom, -1.0, top_y)
-        top_vias(1.0, top_metal_bottom, plate_right, top_y)
 rect(TOPMETAL1, plate_left, DRAIN_TOP_METAL[0], plate_right, DRAIN_TOP_METAL[1])
+top_vias(plate_left, DRAIN_TOP_METAL[0], plate_right, DRAIN_TOP_METAL[1])
 rect(METAL1, gate_span[0], gate_y - 0.13, gate_span[1], gate_y + 0.13)
 
 # Well ties of the pass device at both ends, on the supply
@@ -327,6 +323,7 @@ for metal in (METAL3, METAL4, METAL5):
 # Split the column about the axis, since TopMetal1 wider than 30 um needs slits (Slt.c.TM1).
 for column in ((plate_left, -1.0), (1.0, plate_right)):
     rect(TOPMETAL1, column[0], SOURCE_TOP_METAL_BOTTOM, column[1], RAIL[0])
+    top_vias(column[0], SOURCE_TOP_METAL_BOTTOM, column[1], SOURCE_PLATE[1])
 rect(TOPMETAL1, -ROW_EDGE, RAIL[0], ROW_EDGE, RAIL[1])
 label(TOPMETAL1, "vcc", -ROW_EDGE, RAIL[0], ROW_EDGE, RAIL[1])
 
@@ -334,7 +331,7 @@ label(TOPMETAL1, "vcc", -ROW_EDGE, RAIL[0], ROW_EDGE, RAIL[1])
 for strap_x in VFC_STRAPS:
     rect(TOPMETAL1, strap_x - VFC_STRAP_WIDTH / 2, VFC_BUS[0], strap_x + VFC_STRAP_WIDTH / 2, DRAIN_TOP_METAL[1])
 
-# Pass gate up the axis to its pin
+# Take the pass gate up the axis to its pin
 pad(0.0, gate_y, METAL1, METAL2)
 rect(METAL2, -0.15, gate_y, 0.15, PIN_Y[1])
 
@@ -356,7 +353,7 @@ rect(NWELL, SENSE_X - 2.8, SMALL_Y - 1.0, SENSE_X + 3.76, SMALL_Y + sense_width 
 rect(THICK_OXIDE, SENSE_X - 2.8, SMALL_Y - 1.0, SENSE_X + 3.76, SMALL_Y + sense_width + 1.5)
 tap(SENSE_X - 1.6, SMALL_Y + 1.5, "n")
 rect(METAL1, SENSE_X - 1.6, SMALL_Y + 1.25, sense_strips[0], SMALL_Y + 1.75)
-# Take the gate out to the left of the well tie side and down to the lssink line
+# Take the gate out beside the well tie and down to the lssink line
 gate_via_x = SENSE_X - 0.6
 rect(METAL1, gate_via_x - 0.2, sense_gate_y - 0.13, sense_gate[1], sense_gate_y + 0.13)
 pad(gate_via_x, sense_gate_y, METAL1, METAL2)
