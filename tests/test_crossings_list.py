@@ -18,11 +18,17 @@ def load_script():
     return module
 
 
+def specified_corners():
+    with open(ROOT / "signoff/komra.limits.toml", "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
 def test_every_crossing_once():
-    print("checking the 64 crossings and the 8 VCMI ends")
+    expected = 64 + 2 * len(specified_corners())
+    print(f"checking the 64 crossings and the VCMI ends, {expected} runs in all")
     corners = load_script().crossings()
     names = [corner["name"] for corner in corners]
-    assert len(corners) == 72 and len(set(names)) == 72
+    assert len(corners) == expected and len(set(names)) == expected
     crossed = {(c["process"], c["hbt"], c["res"], c["cap"], c["vdd"], c["temp"]) for c in corners[:64]}
     assert len(crossed) == 64
     assert {c["process"] for c in corners[:64]} == {"ss", "ff"}
@@ -32,8 +38,8 @@ def test_every_crossing_once():
 
 
 def test_vcmi_ends_at_the_specified_corners():
-    with open(ROOT / "signoff/komra.limits.toml", "rb") as handle:
-        specified = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    specified = specified_corners()
+    print(f"checking VCMI 1.95 and 2.05 V at {', '.join(specified)}")
     ends = load_script().crossings()[64:]
     count = collections.Counter(corner["name"].rsplit("_", 1)[0] for corner in ends)
     assert count == {name: 2 for name in specified}
@@ -43,4 +49,4 @@ def test_vcmi_ends_at_the_specified_corners():
             key: value for key, value in base.items() if key not in ("name", "params")
         }
         assert corner["params"]["iref"] == base["params"]["iref"]
-    assert sorted(corner["params"]["vcmi"] for corner in ends) == [1.95] * 4 + [2.05] * 4
+    assert sorted(corner["params"]["vcmi"] for corner in ends) == [1.95] * len(specified) + [2.05] * len(specified)
