@@ -113,6 +113,10 @@ def label(spec, name, x1, y1, x2, y2):
     top.shapes(layout.layer(spec[0], TEXT)).insert(db.DText(name, db.DTrans(centre - db.DPoint())))
 
 
+def name_net(spec, name, x, y):
+    top.shapes(layout.layer(spec[0], TEXT)).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
 def tap(x1, y1, x2, y2, substrate):
     """Draw a tap as plain diffusion with a contact array and Metal1 over it."""
     # Draw plain diffusion, since the kit's KLayout LVS makes a device of the ptap1 and ntap1 cells
@@ -190,6 +194,9 @@ left, right = origins[0], origins[3] + width
 hline(METAL2, left, right + 3.0, NMOS_Y + SOURCE_TRACK, TRACK_WIDTH)
 hline(METAL2, left, right, NMOS_Y + MIDDLE_TRACK, TRACK_WIDTH)
 hline(METAL2, origins[1], origins[2] + width, NMOS_Y + DRAIN_TRACK, TRACK_WIDTH)
+# Name the inner nets as the schematic does, since the benches set their operating point by name
+name_net(METAL2, "d1", origins[0] + width / 2, NMOS_Y + MIDDLE_TRACK)
+name_net(METAL2, "out", 0.0, NMOS_Y + DRAIN_TRACK)
 label(METAL2, "otatail", right + 2.4, NMOS_Y + SOURCE_TRACK - 0.2, right + 3.0, NMOS_Y + SOURCE_TRACK + 0.2)
 bar = [gate_bar(f, NMOS_Y, True) for f in fingers][0]
 

@@ -10,7 +10,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECK = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-BLOCKS = ["komra_core", "komra_bias"]
+BLOCKS = ["komra_core", "komra_bias", "komra_cmfb"]
 RUNS = os.path.join(ROOT, "build", "lvs_klayout")
 RECORD = os.path.join(ROOT, "doc", "records", "lvs_klayout.txt")
 TIMEOUT = 1800

@@ -354,7 +354,7 @@ RUN_PLOTS = {
     "s11_lg": draw_s11_lg,
     "noise_figure": draw_noise_figure,
 }
-LAYOUT_PLOTS = {"layout_komra_core": "komra_core", "layout_komra_bias": "komra_bias"}
+LAYOUT_PLOTS = {"layout_komra_core": "komra_core", "layout_komra_bias": "komra_bias", "layout_komra_cmfb": "komra_cmfb"}
 
 
 def main():

@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 
 from komra import raw as komra_raw  # noqa: E402
 
-BLOCKS = ["komra_core", "komra_bias"]
+BLOCKS = ["komra_core", "komra_bias", "komra_cmfb"]
 
 # Metals of the SG13G2 Process Specification
 # The sheet resistance is the target of section 2.13, in ohms. The rating of section 2.15, for
