@@ -167,8 +167,8 @@ def quad(name, y, drain_tracks, gate_below):
 
 # Sense resistors between poly dummies, coln on the left and colp on the right
 print("drawing the sense resistors")
-resistor_w, resistor_l = 0.5, 9.5
-resistor_y = RESISTOR_TOP - 9.93
+resistor_w, resistor_l = float(SENSE_RESISTOR["w"][:-1]), float(SENSE_RESISTOR["l"][:-1])
+resistor_y = RESISTOR_TOP - resistor_l - 0.43
 for side in (-1, 1):
     place("rppd", SENSE_RESISTOR, side * RESISTOR_PITCH / 2 - resistor_w / 2, resistor_y)
     dummy = side * 3 * RESISTOR_PITCH / 2
@@ -189,11 +189,12 @@ for side, name in ((1, "colp"), (-1, "coln")):
 
 # Input pair, XM1 at the ends and XM2 in the middle
 print("drawing the input pair")
+# Run both drain tracks over the whole row, so that any half can reach either
 origins, width, fingers = quad("nmosHV", NMOS_Y, (MIDDLE_TRACK, DRAIN_TRACK), True)
 left, right = origins[0], origins[3] + width
 hline(METAL2, left, right + 3.0, NMOS_Y + SOURCE_TRACK, TRACK_WIDTH)
 hline(METAL2, left, right, NMOS_Y + MIDDLE_TRACK, TRACK_WIDTH)
-hline(METAL2, origins[1], origins[2] + width, NMOS_Y + DRAIN_TRACK, TRACK_WIDTH)
+hline(METAL2, left, right, NMOS_Y + DRAIN_TRACK, TRACK_WIDTH)
 # Name the inner nets as the schematic does, since the benches set their operating point by name
 name_net(METAL2, "d1", origins[0] + width / 2, NMOS_Y + MIDDLE_TRACK)
 name_net(METAL2, "out", 0.0, NMOS_Y + DRAIN_TRACK)
