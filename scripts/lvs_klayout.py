@@ -1,5 +1,6 @@
 # KLayout LVS of the drawn blocks
 import argparse
+import json
 import os
 import re
 import shutil
@@ -13,6 +14,25 @@ DECK = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs
 BLOCKS = ["komra_core", "komra_bias", "komra_output", "komra_cmfb", "komra"]
 # The assembled IP is compared with the top level and its four blocks
 SCHEMATICS = {"komra": ["komra_core", "komra_bias", "komra_output", "komra_cmfb", "komra"]}
+# In flat mode the deck takes every label of the blocks for a top-level pin, and a net such as outp
+# also carries the bias's label sinkp, so its strict port check fails on the assembly. Run the
+# assembly without that check, and hold its top-level pins to the schematic's with PORT_CHECK.
+ASSEMBLIES = {"komra"}
+PORT_CHECK = """
+import json, sys
+import klayout.db as db
+database = db.LayoutVsSchematic()
+database.read(sys.argv[1])
+xref = database.xref()
+pairs = []
+for circuit in xref.each_circuit_pair():
+    if circuit.second() is None or circuit.second().name.lower() != sys.argv[2]:
+        continue
+    for pin in xref.each_pin_pair(circuit):
+        if pin.second() is not None:
+            pairs.append([pin.second().expanded_name(), pin.first().expanded_name() if pin.first() else None])
+print(json.dumps(pairs))
+"""
 RUNS = os.path.join(ROOT, "build", "lvs_klayout")
 RECORD = os.path.join(ROOT, "doc", "records", "lvs_klayout.txt")
 TIMEOUT = 1800
@@ -141,6 +161,35 @@ def unmatched(lvsdb):
                                      ", ".join("%d %s" % (n, kind) for kind, n in counts.items()))]
 
 
+def top_pins(lvsdb, block, schematic):
+    """Hold each top-level port of the schematic to a layout pin that carries its name."""
+    ports = None
+    for line in logical_lines(schematic):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and fields[1].lower() == block:
+            ports = [field.lower() for field in fields[2:] if "=" not in field]
+    if ports is None:
+        raise DeckError("%s has no .subckt %s" % (os.path.relpath(schematic, ROOT), block))
+    # Read the comparison in a process of its own, so that a crash of the reader fails the check
+    result = subprocess.run([sys.executable, "-c", PORT_CHECK, lvsdb, block], capture_output=True, text=True,
+                            timeout=600)
+    try:
+        pairs = json.loads(result.stdout.strip().splitlines()[-1])
+    except (IndexError, ValueError):
+        raise DeckError("%s: the pins of %s could not be read (exit status %d): %s"
+                        % (block, os.path.relpath(lvsdb, ROOT), result.returncode, result.stderr.strip()[-300:]))
+    found = {schematic_pin.lower(): layout_pin for schematic_pin, layout_pin in pairs}
+    problems = []
+    for port in ports:
+        layout_pin = found.get(port)
+        names = [name.lower() for name in layout_pin.split(",")] if layout_pin else []
+        if port not in names:
+            problems.append("error: the port %s is on the layout pin %s" % (port, layout_pin))
+    checked = ["Top pins       %d of %d ports on a layout pin of their own name, without the strict port check"
+               % (len(ports) - len(problems), len(ports))]
+    return problems, checked
+
+
 def run_block(block):
     """Run the deck on one block and return its verdict, its summary lines and the changes to the netlist."""
     gds = os.path.join(ROOT, "build", "gds", block + ".gds")
@@ -162,6 +211,8 @@ def run_block(block):
     # Run the deck in flat mode, which is single-threaded, with its output kept in the run folder
     command = [sys.executable, DECK, "--layout=" + gds, "--netlist=" + netlist, "--topcell=" + block,
                "--run_dir=" + run_dir, "--run_mode=flat"]
+    if block in ASSEMBLIES:
+        command.append("--ignore_top_ports_mismatch")
     print("running the kit's KLayout LVS on %s" % block, flush=True)
     started = time.time()
     try:
@@ -181,6 +232,12 @@ def run_block(block):
                         % (block, result.returncode, os.path.relpath(run_dir, ROOT)))
     if status == "PASS" and result.returncode == 0:
         verdict = "MATCH"
+        if block in ASSEMBLIES:
+            problems, checked = top_pins(os.path.join(run_dir, block + ".lvsdb"), block, schematics[-1])
+            lines += checked
+            if problems:
+                verdict = "MISMATCH"
+                lines += problems
     elif status == "FAIL":
         verdict = "MISMATCH"
         lines += unmatched(os.path.join(run_dir, block + ".lvsdb"))

@@ -355,7 +355,7 @@ RUN_PLOTS = {
     "noise_figure": draw_noise_figure,
 }
 LAYOUT_PLOTS = {"layout_komra_core": "komra_core", "layout_komra_bias": "komra_bias", "layout_komra_output": "komra_output",
-                "layout_komra_cmfb": "komra_cmfb"}
+                "layout_komra_cmfb": "komra_cmfb", "layout_komra": "komra"}
 
 
 def main():
