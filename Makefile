@@ -35,9 +35,10 @@ signoff: layout
 	done
 
 # Drawn blocks, written to build/gds
-# Draw the leaf blocks first, then the assembled IP, which reads their GDS.
+# Draw the leaf blocks first, then the assembled IP, which reads their GDS. A build that names
+# its own LAYOUTS, such as a planted fault's, draws only those unless it names ASSEMBLY too.
 LAYOUTS := $(wildcard layout/komra_*.py)
-ASSEMBLY := layout/komra.py
+ASSEMBLY := $(if $(filter command line,$(origin LAYOUTS)),,layout/komra.py)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

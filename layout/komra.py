@@ -24,6 +24,8 @@ CUT_RULE = {
     "m5": (0.42, 0.42, 0.1, 0.42),
     "tm1": (0.9, 1.06, 0.5, 0.5),
 }
+# Rated current of one cut of the via above each metal in mA, SG13G2 Process Specification, section 2.15
+CUT_CURRENT = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 1.4, "tm1": 10.0}
 # Least side of a pad on each metal, enough for one cut of the via above and below
 PAD_MIN = {"m1": 0.31, "m2": 0.31, "m3": 0.31, "m4": 0.31, "m5": 0.62, "tm1": 2.0, "tm2": 2.0}
 # Least space of each metal, held within a net too
@@ -33,8 +35,10 @@ CLEARANCE = {"m1": 0.5, "m2": 0.5, "m3": 0.5, "m4": 0.5, "m5": 0.5, "tm1": 2.0, 
 GRID = 0.005
 STEP = 0.25
 # Reach of a foot set beside a pin's metal, and the width of the neck that joins it
+# Give necks only to nets that carry no DC current, since a neck is narrower than its foot.
 NECK = 4.0
 NECK_WIDTH = 0.3
+NECKED = {"colp", "ccm"}
 # Windows of the search for a landing, widened in turn
 SEARCH_RADII = (6.0, 25.0, None)
 
@@ -47,12 +51,23 @@ GAP = 3.0
 STACK = [("komra_bias", "M90"), ("komra_output", "M0"), ("komra_core", "R0"), ("komra_cmfb", "R0")]
 ORIENTATIONS = {"R0": db.Trans.R0, "R180": db.Trans.R180, "M0": db.Trans.M0, "M90": db.Trans.M90}
 
-# Wire widths and landing feet in um
+# DC currents
 # Size the DC nets for their currents at fast_cold against the ratings of the SG13G2 Process
-# Specification, section 2.15, with Metal2 to Metal5 taken at 1 mA per um and 0.4 mA a cut.
-# The tail's 9.6 mA takes two straps, and vcc's and gnd's 17 mA a landing each side of a
-# block. A 3 by 3 foot holds 36 cuts of Via1 to Via4 (14 mA), 9 of TopVia1 (13 mA) and one
-# of TopVia2 (10 mA), and a 3 by 4.5 foot 54, 12 and two of them.
+# Specification, section 2.15. Give each landing enough cuts for its pin's current, the
+# largest of both ranges in the record of make wire-current. A supply pin that lands on both
+# sides of its block takes half on each, since the blocks draw their currents symmetrically.
+# The TopMetal wires are 2 um or wider, rated 30 mA or more.
+CURRENT = {
+    ("komra_core", "tail"): 9.6, ("komra_bias", "tail"): 9.6,
+    ("komra_core", "vcc"): 9.6, ("komra_output", "vcc"): 8.8, ("komra_cmfb", "vcc"): 0.52,
+    ("komra_bias", "gnd"): 16.8,
+    ("komra_output", "outp"): 4.35, ("komra_output", "outn"): 4.3,
+    ("komra_bias", "sinkp"): 3.22, ("komra_bias", "sinkn"): 3.17,
+    ("komra_cmfb", "steer"): 0.41, ("komra_bias", "steer"): 0.41,
+    ("komra_cmfb", "otatail"): 0.11, ("komra_bias", "otatail"): 0.11,
+}
+
+# Wire widths and landing feet in um
 TAIL_WIDTH = 2.0
 TAIL_FOOT = (3.0, 3.0)
 TAIL_X = 20.0
@@ -203,7 +218,7 @@ def draw(net, metal, box):
     net.metal[metal] += db.Region(box)
 
 
-def cuts(lower, low_pad, high_pad):
+def cuts(lower, low_pad, high_pad, dry=False):
     """Fill the box shared by two pads with an array of the cut above lower; return the count."""
     size, space, enclose_low, enclose_high = CUT_RULE[lower]
     box = low_pad.enlarged(-um(enclose_low), -um(enclose_low)) & high_pad.enlarged(-um(enclose_high),
@@ -213,8 +228,8 @@ def cuts(lower, low_pad, high_pad):
     width, height = box.width() * layout.dbu, box.height() * layout.dbu
     columns = int((width + space) / (size + space) + 1e-6)
     rows = int((height + space) / (size + space) + 1e-6)
-    if columns < 1 or rows < 1:
-        return 0
+    if columns < 1 or rows < 1 or dry:
+        return max(columns, 0) * max(rows, 0)
     centre = box.center()
     x0 = centre.x * layout.dbu - (columns * size + (columns - 1) * space) / 2
     y0 = centre.y * layout.dbu - (rows * size + (rows - 1) * space) / 2
@@ -248,6 +263,8 @@ def fits(net, foot, lower, upper):
             return False
         if net.name in MIRRORED and stack[metal].left < 0 < stack[metal].right:
             return False
+        if not spaced(net, metal, db.Region(stack[metal])):
+            return False
     return True
 
 
@@ -260,7 +277,7 @@ def grid(low, high, step):
     return points or [(low + high) // 2]
 
 
-def candidates(source, toward, sizes, upper, radius=None):
+def candidates(source, toward, sizes, upper, radius=None, necks=False):
     """List possible feet on or beside a pin's own metal, nearest the point toward first."""
     found = []
     step = um(STEP)
@@ -292,6 +309,8 @@ def candidates(source, toward, sizes, upper, radius=None):
                 for x, y in set(points):
                     foot = db.Box(x - half_w, y - half_h, x + half_w, y + half_h)
                     neck = None
+                    if not foot.overlaps(bounds) and not necks:
+                        continue
                     if not foot.overlaps(bounds):
                         # Join a foot beside the metal by a straight neck
                         if bounds.left <= x <= bounds.right:
@@ -314,11 +333,11 @@ def candidates(source, toward, sizes, upper, radius=None):
     return [(metal, width, height, x, y, neck) for _, _, _, y, metal, width, height, x, neck in found]
 
 
-def widening(source, toward, sizes, upper):
+def widening(source, toward, sizes, upper, necks):
     """Yield the candidates near the aim first, then from wider windows."""
     seen = set()
     for radius in SEARCH_RADII:
-        for item in candidates(source, toward, sizes, upper, radius):
+        for item in candidates(source, toward, sizes, upper, radius, necks):
             key = item[:5]
             if key not in seen:
                 seen.add(key)
@@ -357,13 +376,24 @@ def spaced(net, metal, added):
     return faults.interacting(added.sized(um(space))).is_empty()
 
 
-def land(net, source, toward, sizes, upper, check=None):
+def carries(stack, current):
+    """Say whether every cut level of a stack holds a DC current in mA."""
+    names = list(stack)
+    for lower, higher in zip(names, names[1:]):
+        if cuts(lower, stack[lower], stack[higher], dry=True) * CUT_CURRENT[lower] < current:
+            return False
+    return True
+
+
+def land(net, source, toward, sizes, upper, check=None, current=0.0):
     """Draw a via stack from a pin's own metal up to upper, as near toward as the blocks allow."""
-    for metal, width, height, x, y, neck in widening(source, toward, sizes, upper):
+    for metal, width, height, x, y, neck in widening(source, toward, sizes, upper, net.name in NECKED):
         foot = db.Box(x - um(width / 2), y - um(height / 2), x + um(width / 2), y + um(height / 2))
         if not foot_clear(net, source, metal, foot, neck) or not fits(net, foot, metal, upper):
             continue
         stack = pads(foot, metal, upper)
+        if not carries(stack, current):
+            continue
         if check is not None and not check(stack[upper]):
             continue
         names = list(stack)
@@ -384,15 +414,15 @@ def land(net, source, toward, sizes, upper, check=None):
 
 def fits_anywhere(net, source, toward, upper):
     """Say whether some foot of a pin takes a stack up to upper."""
-    for metal, width, height, x, y, neck in widening(source, toward, COLLECTOR_FEET, upper):
+    for metal, width, height, x, y, neck in widening(source, toward, COLLECTOR_FEET, upper, net.name in NECKED):
         foot = db.Box(x - um(width / 2), y - um(height / 2), x + um(width / 2), y + um(height / 2))
         if foot_clear(net, source, metal, foot, neck) and fits(net, foot, metal, upper):
             return True
     return False
 
 
-def clear(net, metal, box):
-    keep = db.Region(box).sized(um(CLEARANCE[metal]))
+def clear(net, metal, box, margin=None):
+    keep = db.Region(box).sized(um(CLEARANCE[metal] if margin is None else margin))
     return obstacles(net, metal, keep).is_empty()
 
 
@@ -455,8 +485,10 @@ print("drawing the nets")
 tail = Net("tail", [(core, "tail"), (bias, "tail")])
 for side in (1, -1):
     _, point = core.label("tail")
-    upper = land(tail, core.net("tail"), db.Point(um(side * TAIL_X), point.y), [TAIL_FOOT], "tm2")
-    lower = land(tail, bias.net("tail"), db.Point(um(side * TAIL_X), bias.label("tail")[1].y), [TAIL_FOOT], "tm2")
+    upper = land(tail, core.net("tail"), db.Point(um(side * TAIL_X), point.y), [TAIL_FOOT], "tm2",
+                 current=CURRENT[("komra_core", "tail")])
+    lower = land(tail, bias.net("tail"), db.Point(um(side * TAIL_X), bias.label("tail")[1].y), [TAIL_FOOT], "tm2",
+                 current=CURRENT[("komra_bias", "tail")])
     x1, y1 = centre_of(upper)
     x2, y2 = centre_of(lower)
     wire(tail, "tm2", x1, y1, x1, y2, TAIL_WIDTH)
@@ -588,6 +620,46 @@ for side, entries in CHANNELS.items():
         channel_x[(name, side)] = side * (x + width / 2)
         x += width + CHANNEL_SPACE
 
+# Take the followers' outputs out sideways on their own metals, since their base lines run
+# over the output lines on Metal5 and leave no room for a via stack over them
+
+
+def side_exit(net, block, label, x_channel, width):
+    """Extend a pin's line on each of its metals out to its channel and land it there on TopMetal1."""
+    metal, point = block.label(label)
+    source = block.net(label)
+    parts = [trapezoid.bbox() for polygon in source[metal].each() for trapezoid in polygon.decompose_trapezoids()]
+    part = next((box for box in parts if box.contains(point)), None)
+    if part is None:
+        fail("the label %s of %s lies on no line" % (label, block.name))
+    side = 1 if x_channel > 0 else -1
+    edge = part.right if side > 0 else part.left
+    reach = um(x_channel + side * width / 2)
+    extension = db.Box(min(edge, reach), part.bottom, max(edge, reach), part.top)
+    metals = [m for m in METALS[:METALS.index("m5")] if (db.Region(part) - source[m]).is_empty()]
+    # Hold the extension to the least space only, since it continues a line of the block
+    for layer in metals:
+        if not clear(net, layer, extension, SPACE[layer]):
+            fail("the side exit of %s on %s meets another net" % (label, layer))
+        draw(net, layer, extension)
+    foot = db.Box(um(x_channel - width / 2), part.bottom, um(x_channel + width / 2), part.top)
+    stack = {m: foot for m in METALS[METALS.index(metals[-1]):METALS.index("tm1") + 1]}
+    if not carries(stack, CURRENT[(block.name, label)]):
+        fail("the side exit of %s holds too few cuts for its current" % label)
+    names = list(stack)
+    for lower, higher in zip(names, names[1:]):
+        cuts(lower, stack[lower], stack[higher])
+    for layer in names[1:]:
+        if not clear(net, layer, foot):
+            fail("the side exit of %s on %s meets another net" % (label, layer))
+        draw(net, layer, foot)
+    for lower, upper in zip(metals, metals[1:]):
+        cuts(lower, extension, extension)
+    return centre_of(foot)[1]
+
+
+SIDE_EXITS = {("komra_output", "outp"), ("komra_output", "outn")}
+
 # Take otatail, which leaves the bias beside the sink line, down through the bias to a track
 # under it
 bias_bottom = bias.cell.bbox().transformed(bias.trans).bottom * layout.dbu
@@ -618,6 +690,10 @@ for name, (pins, foot_size) in NETS.items():
         for side in sides:
             x_channel = channel_x[(name, side)]
             width = dict(CHANNELS[side])[name]
+            if (block.name, label) in SIDE_EXITS:
+                y = side_exit(net, block, label, x_channel, width)
+                spans.setdefault((name, side), []).append(y)
+                continue
             if (block, label) in DOWN:
                 y_track = track_y[label]
 
@@ -637,7 +713,8 @@ for name, (pins, foot_size) in NETS.items():
                     stub = head.height() * layout.dbu
                     return clear(net, "tm2", segment(x, y, x_channel, y, stub, max(stub, width) / 2))
 
-                head = land(net, source, db.Point(um(x_channel), point.y), sizes, "tm2", side_clear)
+                head = land(net, source, db.Point(um(x_channel), point.y), sizes, "tm2", side_clear,
+                            CURRENT.get((block.name, label), 0.0) / len(sides))
                 x, y = centre_of(head)
                 stub = head.height() * layout.dbu
                 wire(net, "tm2", x, y, x_channel, y, stub, end=max(stub, width) / 2)
