@@ -149,7 +149,7 @@ def gate_bar(fingers, y, below):
     return centre
 
 
-def quad(name, y, drain_tracks, gate_below):
+def quad(name, y, drain_tracks):
     """Place four halves ABBA with their strips on Metal2 tracks, and return their origins and fingers."""
     cells = [layout.create_cell(name, "SG13_dev", HALF_DEVICE) for _ in range(4)]
     width = shapes_of(cells[0], ACTIVE, 0, 0)[0].width()
@@ -190,7 +190,7 @@ for side, name in ((1, "colp"), (-1, "coln")):
 # Input pair, XM1 at the ends and XM2 in the middle
 print("drawing the input pair")
 # Run both drain tracks over the whole row, so that any half can reach either
-origins, width, fingers = quad("nmosHV", NMOS_Y, (MIDDLE_TRACK, DRAIN_TRACK), True)
+origins, width, fingers = quad("nmosHV", NMOS_Y, (MIDDLE_TRACK, DRAIN_TRACK))
 left, right = origins[0], origins[3] + width
 hline(METAL2, left, right + 3.0, NMOS_Y + SOURCE_TRACK, TRACK_WIDTH)
 hline(METAL2, left, right, NMOS_Y + MIDDLE_TRACK, TRACK_WIDTH)
@@ -199,7 +199,7 @@ hline(METAL2, left, right, NMOS_Y + DRAIN_TRACK, TRACK_WIDTH)
 name_net(METAL2, "d1", origins[0] + width / 2, NMOS_Y + MIDDLE_TRACK)
 name_net(METAL2, "out", 0.0, NMOS_Y + DRAIN_TRACK)
 label(METAL2, "otatail", right + 2.4, NMOS_Y + SOURCE_TRACK - 0.2, right + 3.0, NMOS_Y + SOURCE_TRACK + 0.2)
-bar = [gate_bar(f, NMOS_Y, True) for f in fingers][0]
+bar = [gate_bar(group, NMOS_Y, True) for group in fingers][0]
 
 # Join the inner gates on Metal1 and take them down to ccm
 rect(METAL1, fingers[1][0].left, bar - 0.13, fingers[2][-1].right, bar + 0.13)
@@ -217,7 +217,7 @@ label(METAL2, "vcmi", left - 3.0, VCMI_LINE - 0.2, left - 2.4, VCMI_LINE + 0.2)
 
 # Load, XM3 at the ends and XM4 in the middle, with one gate bar above
 print("drawing the load")
-_, _, load_fingers = quad("pmosHV", PMOS_Y, (MIDDLE_TRACK, DRAIN_TRACK), False)
+_, _, load_fingers = quad("pmosHV", PMOS_Y, (MIDDLE_TRACK, DRAIN_TRACK))
 load_bar = gate_bar([f for group in load_fingers for f in group], PMOS_Y + 5.0, False)
 hline(METAL2, -WELL_TAP_X, WELL_TAP_X, PMOS_Y + SOURCE_TRACK, TRACK_WIDTH)
 hline(METAL2, left, right, PMOS_Y + MIDDLE_TRACK, TRACK_WIDTH)
