@@ -24,7 +24,9 @@ CUT_RULE = {
     "m5": (0.42, 0.42, 0.1, 0.42),
     "tm1": (0.9, 1.06, 0.5, 0.5),
 }
-# Rated current of one cut of the via above each metal in mA, SG13G2 Process Specification, section 2.15
+# Current taken for 1 um of Metal2 to Metal5 in mA, and the rated current of one cut of the via
+# above each metal in mA, SG13G2 Process Specification, section 2.15
+WIRE_CURRENT = 1.0
 CUT_CURRENT = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 1.4, "tm1": 10.0}
 # Least side of a pad on each metal, enough for one cut of the via above and below
 PAD_MIN = {"m1": 0.31, "m2": 0.31, "m3": 0.31, "m4": 0.31, "m5": 0.62, "tm1": 2.0, "tm2": 2.0}
@@ -637,6 +639,8 @@ def side_exit(net, block, label, x_channel, width):
     reach = um(x_channel + side * width / 2)
     extension = db.Box(min(edge, reach), part.bottom, max(edge, reach), part.top)
     metals = [m for m in METALS[:METALS.index("m5")] if (db.Region(part) - source[m]).is_empty()]
+    if part.height() * layout.dbu * WIRE_CURRENT * len(metals) < CURRENT[(block.name, label)]:
+        fail("the side exit of %s is too narrow for its current" % label)
     # Hold the extension to the least space only, since it continues a line of the block
     for layer in metals:
         if not clear(net, layer, extension, SPACE[layer]):
