@@ -18,8 +18,8 @@ NETLIST_LINE = re.compile(r"^Not a sign-off\. (.*?); runs in ", re.MULTILINE)
 NETLIST_TEXT = [
     "## Netlists",
     "",
-    "signoff names the netlists of each run. The schematics of komra_output and komra_cmfb carry",
-    "estimated wire loads, and a drawn block that is not named as a schematic is its extracted layout.",
+    "signoff names the netlists of each run. A drawn block that is not named as a schematic is its",
+    "extracted layout.",
     "",
 ]
 
