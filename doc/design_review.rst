@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed before the circuit was designed, and a second review added two cases
-(C1 and C2). A review of the first circuit at the crossings of the corners added R11 to R26.
-This table keeps each failing case, its severity, the fix or the reason for none, and the test
-or run that covers it. Figures come from the whole ``signoff run`` of the README's results
-table, with komra_core and komra_bias extracted, unless a record in ``doc/records/`` is named.
-What is still missed stands in ``signoff/pending``.
+(C1 and C2). A review of the first circuit at the crossings of the corners added R11 to R26,
+and a review of the signed-off specification, ahead of the drawn IP, the third gain range and
+the offset-cancellation loop, added R27 to R38. This table keeps each failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Figures come from
+the whole ``signoff run`` of the README's results table, with all four blocks extracted, unless
+a record in ``doc/records/`` is named. Figures of R1 to R26 were taken when only komra_core and
+komra_bias were drawn. What is still missed stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +216,83 @@ What is still missed stands in ``signoff/pending``.
      - A 300-sample run at slow_hot. The upper 95 percent bounds are 1.58 mV in HG and
        1.86 mV in LG.
      - offset rows, ``make offset-300`` (``doc/records/offset_300.txt``).
+   * - R27
+     - The rows marked extracted stood on a half-extracted circuit. komra_output and komra_cmfb
+       were schematics with estimated wire loads, and the wires between the blocks were not
+       drawn, while the HG bandwidth kept only 0.26 GHz at the worst crossing.
+     - serious
+     - Both blocks are drawn, the IP is assembled by ``layout/komra.py``, every row of
+       ``signoff/komra.toml`` is judged on the four extracted blocks, and the HG bandwidth on the
+       extracted assembly. The drawing cost HG bandwidth, which ``doc/design_notes.rst`` records
+       with its cures.
+     - analog configurations ``signoff/komra_output.toml``, ``signoff/komra_cmfb.toml`` and
+       ``signoff/komra_top.toml`` with their locked rows, and every row of ``signoff/komra.toml``.
+   * - R28
+     - The VCMI window of 1.95 to 2.05 V came from four corners. At 2.1 V the HG gain, the LG gain
+       and the HG S11 miss at slow_hot, and at 1.9 V the LG gain nears its top at slow_cold.
+     - serious
+     - The window is stated from runs at VCMI 1.9, 1.95, 2.05 and 2.1 V at the five corners.
+     - ``make crossings``, section VCMI window of ``doc/records/crossings.txt``.
+   * - R29
+     - At VCMI 2.1 V the follower supply loop has about 0.135 V across its pass device and falls
+       to 19 dB at slow_hot_low_rppd.
+     - minor
+     - Stated as part of the window, whose top is below 2.1 V.
+     - ``make crossings`` at VCMI 2.1 V.
+   * - R30
+     - Twelve of the 13 LG misses at the crossings are high, at MOS ss and 2.625 V, where the
+       switch Ron is highest.
+     - serious
+     - A replica-switch servo referenced to rppd, planned with the third gain range. Not built
+       yet.
+     - ``crossing_gain_lg`` in ``signoff/pending`` until the servo is built.
+   * - R31
+     - The margins at the worst crossings are 0.17 dB of HG gain, 0.26 GHz of HG bandwidth,
+       0.12 dB of LG S11 and 3 mV of Vce.
+     - minor
+     - Budgets at every crossing, and each missed budget written in the README.
+     - the README's budget table, from ``make crossings``.
+   * - R32
+     - A tracked degeneration across the emitters cannot conduct where it must, and its gate
+       capacitance would short the degeneration at 5 GHz.
+     - serious
+     - Dropped from the plan. No MOS element is placed at the pair's emitters.
+     - none needed.
+   * - R33
+     - The pair cannot give a Gm times Rc of 11 inside the window at 2.375 V and 85 C, so any
+       such target rails.
+     - serious
+     - No Gm target. The window's top is stated as bounded by headroom.
+     - ``make crossings`` at VCMI 2.05 and 2.1 V.
+   * - R34
+     - A servo built from npn13G2 replicas moves the gain with its own mismatch, which the gain
+       rows, run without mismatch, would not see.
+     - serious
+     - Planned with the servo, whose replica is a common-centroid array, with the gain of every
+       range recorded over the mismatch samples. Not built yet.
+     - none yet, since no servo is built.
+   * - R35
+     - An offset-correction pair on the collectors with its standing current in the loads costs
+       33 mV or more of headroom and about 0.4 dB of HG gain.
+     - serious
+     - Planned with the offset-cancellation loop, whose standing current must not flow in the
+       loads. Not built yet.
+     - none yet, since no offset loop is built.
+   * - R36
+     - 30 samples cannot show an MG offset budget of 2 mV at an MG sigma near 1.73 mV.
+     - minor
+     - Planned with the third gain range, with ``make offset-300`` covering every range. Not
+       built yet.
+     - none yet, since the MG range is not built.
+   * - R37
+     - The LG budget window of 2 dB is narrower than the spread that any switch cure leaves.
+     - serious
+     - The LG budget holds at the CI corners, and the limit window is the aim at the crossings,
+       with misses listed after three recorded attempts.
+     - ``make crossings``, and ``crossing_gain_lg`` in ``signoff/pending``.
+   * - R38
+     - The README stated a VCMI window up to 2.05 V, while at slow_hot_low_rppd with VCMI at
+       2.05 V the HG gain was 13.77 dB.
+     - serious
+     - The VCMI runs cover the five corners, and the stated window follows them.
+     - ``make crossings`` at VCMI 2.05 V at slow_hot_low_rppd.
