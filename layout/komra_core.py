@@ -125,7 +125,9 @@ AXIS_GAP = 12.0
 ROW_PITCH = 12.8
 CAP_DROP = 3.6
 ROWS, COLUMNS = 4, 8
-COLLECTOR_LOW, COLLECTOR_HIGH = 1.8, 3.9
+# Keep the two collector buses of each half row 2.4 um apart, which cuts their coupling, and the
+# high one just under the next row's peaking capacitors.
+COLLECTOR_LOW, COLLECTOR_HIGH = 1.8, 4.2
 BASE_LOW, BASE_HIGH = -1.8, -4.0
 STACK_OFFSET = 2.45
 COLLECTOR_WIDTH = 0.6
@@ -160,12 +162,13 @@ ARRAY_EDGE = column_x(COLUMNS - 1) + NPN_HALF_WIDTH
 TAIL_EDGE = ARRAY_EDGE + 3.0
 
 
-# One trunk for each net beside the axis, a collector next to the other side's base,
-# which cancels part of the collector-base capacitance
-TRUNK_X = {"coln": -1.2, "colp": 1.2, "inn": -1.95, "inp": 1.95}
+# One trunk for each net beside the axis, each collector outside the other side's base,
+# which cancels part of the collector-base capacitance and keeps colp and coln apart
+TRUNK_X = {"coln": -1.95, "colp": 1.95, "inn": -1.2, "inp": 1.2}
 MIRROR_NET = {"coln": "colp", "colp": "coln", "inp": "inn", "inn": "inp"}
-COLLECTOR_DIP_X, BASE_DIP_X = 2.1, 3.3
+COLLECTOR_DIP_X, BASE_DIP_X = 2.9, 3.3
 DIP_SHIFT = 1.05
+TRUNK_INNER = 1.65
 
 
 # Pair array
@@ -281,10 +284,10 @@ SIDE_BASE = {-1: "inp", 1: "inn"}
 CROSSING_Y = {-1: INPUT_LINE - 0.4, 1: INPUT_LINE + 0.4}
 for net in ("coln", "colp"):
     vline("m4", TRUNK_X[net], row_y(0) + COLLECTOR_LOW, COLLECTOR_LINE, COLLECTOR_WIDTH)
-    # Draw the Metal5 trunk over it, kept 0.2 um off the axis where it is widest
+    # Draw the Metal5 trunk over it, widened outward only, away from the other collector
     side = -1 if TRUNK_X[net] < 0 else 1
     for row, width in enumerate(TRUNK_METAL5):
-        inner = max(abs(TRUNK_X[net]) - width / 2, 0.2)
+        inner = TRUNK_INNER
         segment_top = row_y(row + 1) + COLLECTOR_LOW if row < ROWS - 1 else COLLECTOR_LINE
         box("m5", side * inner, row_y(row) + COLLECTOR_LOW - 0.4, side * (inner + width), segment_top)
 for net in ("inp", "inn"):
@@ -292,7 +295,7 @@ for net in ("inp", "inn"):
 input_start = {}
 for side in (-1, 1):
     start = TRUNK_X[SIDE_BASE[side]]
-    jog = side * (abs(TRUNK_X["inp"]) + 0.7)
+    jog = side * (abs(TRUNK_X["colp"]) + 0.7)
     hline("m3", start, jog, CROSSING_Y[side], BASE_WIDTH)
     via(start, CROSSING_Y[side], "m3", "m4")
     vline("m3", jog, CROSSING_Y[side], INPUT_LINE, BASE_WIDTH)
@@ -404,7 +407,7 @@ for side in (-1, 1):
     box("m5", at(LINE_JOIN_X), COLLECTOR_LINE - LINE_METAL5_WIDTH / 2, at(load_offset + 0.2 + load_width),
         COLLECTOR_LINE + LINE_METAL5_WIDTH / 2)
     via(at(LINE_JOIN_X), COLLECTOR_LINE, "m3", "m5", 5, 2)
-    box("m5", at(0.2), COLLECTOR_LINE - TRUNK_METAL5[-1] / 2, at(LINE_JOIN_X + 1.0), COLLECTOR_LINE + TRUNK_METAL5[-1] / 2)
+    box("m5", at(TRUNK_INNER), COLLECTOR_LINE - TRUNK_METAL5[-1] / 2, at(LINE_JOIN_X + 1.0), COLLECTOR_LINE + TRUNK_METAL5[-1] / 2)
     hline("m3", input_start[side], at(feedback_offset + feedback_width), INPUT_LINE, BASE_WIDTH)
     label(collector, "m3", at(clamp_offset - 3.0), COLLECTOR_LINE)
     label(base, "m3", at(feedback_offset + 1.0), INPUT_LINE)
