@@ -106,6 +106,10 @@ XRF2AN colp lgn1 gnd rppd w=6u l=0.5u ; mirror of XRF2AP
 XMSN   lgn1 gate lgn2 vcc sg13_hv_pmos w=80u l=0.4u ng=16 ; mirror of XMSP
 XRF2BN lgn2 inn gnd rppd w=6u l=0.5u ; mirror of XRF2AP
 
+* neutralizing capacitors, each collector to the other side's base
+XCNP colp inp cap_cmim w=1.5u l=1.5u ; about 3.6 fF, the largest that keeps HG S11 of the drawn IP at slow_hot within -7.5 dB
+XCNN coln inn cap_cmim w=1.5u l=1.5u ; mirror of XCNP
+
 * collector clamps
 * Tie the clamp bases to VCC, since no higher level exists. With the follower supply near
 * VCMI this holds the largest follower Vce under 1.5 V in an overload.

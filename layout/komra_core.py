@@ -19,6 +19,7 @@ BUFFER1_NMOS = {"w": "1u", "l": "0.5u"}
 BUFFER2_PMOS = {"w": "1u", "l": "1.6u"}
 BUFFER2_NMOS = {"w": "1u", "l": "5u"}
 GATE_CAP = {"w": "10u", "l": "10u"}
+NEUTRALIZING_CAP = {"w": "1.5u", "l": "1.5u"}
 
 OUTPUT = "build/gds/komra_core.gds"
 LIBRARY = "SG13_dev"
@@ -300,6 +301,28 @@ for side in (-1, 1):
     via(start, CROSSING_Y[side], "m3", "m4")
     vline("m3", jog, CROSSING_Y[side], INPUT_LINE, BASE_WIDTH)
     input_start[side] = jog
+
+# Neutralizing capacitors beside the collector trunks
+# Set each bottom plate on the outer base bus of its side in the second row, where the
+# collector trunk above it is narrow, and lift the top plate onto that trunk with one TopVia1.
+NEUTRAL_ROW = 1
+neutral_size = microns(NEUTRALIZING_CAP["w"])
+neutral_bus_y = row_y(NEUTRAL_ROW) + BASE_HIGH
+neutral_plate_top = neutral_bus_y + 0.45
+for side in (-1, 1):
+    trunk_x = abs(TRUNK_X["colp"])
+    # Keep the bottom plate 0.25 um clear of the TopVia1 pad on the trunk
+    plate_inner = trunk_x + 0.55
+    mim_inner = plate_inner + 0.6
+    mim_y = neutral_plate_top - 0.6 - neutral_size
+    mim_middle = mim_y + neutral_size / 2
+    cap, trans = place("cmim", NEUTRALIZING_CAP, side * mim_inner, mim_y, mirror=side < 0, rotate=2 if side < 0 else 0)
+    via(side * (plate_inner + 0.5), neutral_bus_y, "m3", "m5")
+    via(side * trunk_x, mim_middle, "m5", "tm1")
+    # Run the strap across the whole top plate of the cell, which is narrower than TM1.a allows
+    plate = pins(cap, trans, "tm1")[0]
+    plate_end = plate.right if side > 0 else plate.left
+    box("tm1", side * trunk_x, mim_middle - 0.82, plate_end, mim_middle + 0.82)
 
 # Tail spine, side trunks and bottom bus
 TAIL_TOP = row_y(ROWS - 1) + RESISTOR_TOP - emitter_length - 0.61 - 0.2
