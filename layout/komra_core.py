@@ -19,6 +19,7 @@ BUFFER1_NMOS = {"w": "1u", "l": "0.5u"}
 BUFFER2_PMOS = {"w": "1u", "l": "1.6u"}
 BUFFER2_NMOS = {"w": "1u", "l": "5u"}
 GATE_CAP = {"w": "10u", "l": "10u"}
+NEUTRALIZING_CAP = {"w": "1.5u", "l": "1.5u"}
 
 OUTPUT = "build/gds/komra_core.gds"
 LIBRARY = "SG13_dev"
@@ -125,7 +126,9 @@ AXIS_GAP = 12.0
 ROW_PITCH = 12.8
 CAP_DROP = 3.6
 ROWS, COLUMNS = 4, 8
-COLLECTOR_LOW, COLLECTOR_HIGH = 1.8, 3.9
+# Keep the two collector buses of each half row 2.4 um apart, which cuts their coupling, and the
+# high one just under the next row's peaking capacitors.
+COLLECTOR_LOW, COLLECTOR_HIGH = 1.8, 4.2
 BASE_LOW, BASE_HIGH = -1.8, -4.0
 STACK_OFFSET = 2.45
 COLLECTOR_WIDTH = 0.6
@@ -160,12 +163,13 @@ ARRAY_EDGE = column_x(COLUMNS - 1) + NPN_HALF_WIDTH
 TAIL_EDGE = ARRAY_EDGE + 3.0
 
 
-# One trunk for each net beside the axis, a collector next to the other side's base,
-# which cancels part of the collector-base capacitance
-TRUNK_X = {"coln": -1.2, "colp": 1.2, "inn": -1.95, "inp": 1.95}
+# One trunk for each net beside the axis, each collector outside the other side's base,
+# which cancels part of the collector-base capacitance and keeps colp and coln apart
+TRUNK_X = {"coln": -1.95, "colp": 1.95, "inn": -1.2, "inp": 1.2}
 MIRROR_NET = {"coln": "colp", "colp": "coln", "inp": "inn", "inn": "inp"}
-COLLECTOR_DIP_X, BASE_DIP_X = 2.1, 3.3
+COLLECTOR_DIP_X, BASE_DIP_X = 2.9, 3.3
 DIP_SHIFT = 1.05
+TRUNK_INNER = 1.65
 
 
 # Pair array
@@ -281,10 +285,10 @@ SIDE_BASE = {-1: "inp", 1: "inn"}
 CROSSING_Y = {-1: INPUT_LINE - 0.4, 1: INPUT_LINE + 0.4}
 for net in ("coln", "colp"):
     vline("m4", TRUNK_X[net], row_y(0) + COLLECTOR_LOW, COLLECTOR_LINE, COLLECTOR_WIDTH)
-    # Draw the Metal5 trunk over it, kept 0.2 um off the axis where it is widest
+    # Draw the Metal5 trunk over it, widened outward only, away from the other collector
     side = -1 if TRUNK_X[net] < 0 else 1
     for row, width in enumerate(TRUNK_METAL5):
-        inner = max(abs(TRUNK_X[net]) - width / 2, 0.2)
+        inner = TRUNK_INNER
         segment_top = row_y(row + 1) + COLLECTOR_LOW if row < ROWS - 1 else COLLECTOR_LINE
         box("m5", side * inner, row_y(row) + COLLECTOR_LOW - 0.4, side * (inner + width), segment_top)
 for net in ("inp", "inn"):
@@ -292,11 +296,33 @@ for net in ("inp", "inn"):
 input_start = {}
 for side in (-1, 1):
     start = TRUNK_X[SIDE_BASE[side]]
-    jog = side * (abs(TRUNK_X["inp"]) + 0.7)
+    jog = side * (abs(TRUNK_X["colp"]) + 0.7)
     hline("m3", start, jog, CROSSING_Y[side], BASE_WIDTH)
     via(start, CROSSING_Y[side], "m3", "m4")
     vline("m3", jog, CROSSING_Y[side], INPUT_LINE, BASE_WIDTH)
     input_start[side] = jog
+
+# Neutralizing capacitors beside the collector trunks
+# Set each bottom plate on the outer base bus of its side in the second row, where the
+# collector trunk above it is narrow, and lift the top plate onto that trunk with one TopVia1.
+NEUTRAL_ROW = 1
+neutral_size = microns(NEUTRALIZING_CAP["w"])
+neutral_bus_y = row_y(NEUTRAL_ROW) + BASE_HIGH
+neutral_plate_top = neutral_bus_y + 0.45
+for side in (-1, 1):
+    trunk_x = abs(TRUNK_X["colp"])
+    # Keep the bottom plate 0.25 um clear of the TopVia1 pad on the trunk
+    plate_inner = trunk_x + 0.55
+    mim_inner = plate_inner + 0.6
+    mim_y = neutral_plate_top - 0.6 - neutral_size
+    mim_middle = mim_y + neutral_size / 2
+    cap, trans = place("cmim", NEUTRALIZING_CAP, side * mim_inner, mim_y, mirror=side < 0, rotate=2 if side < 0 else 0)
+    via(side * (plate_inner + 0.5), neutral_bus_y, "m3", "m5")
+    via(side * trunk_x, mim_middle, "m5", "tm1")
+    # Run the strap across the whole top plate of the cell, which is narrower than TM1.a allows
+    plate = pins(cap, trans, "tm1")[0]
+    plate_end = plate.right if side > 0 else plate.left
+    box("tm1", side * trunk_x, mim_middle - 0.82, plate_end, mim_middle + 0.82)
 
 # Tail spine, side trunks and bottom bus
 TAIL_TOP = row_y(ROWS - 1) + RESISTOR_TOP - emitter_length - 0.61 - 0.2
@@ -404,7 +430,7 @@ for side in (-1, 1):
     box("m5", at(LINE_JOIN_X), COLLECTOR_LINE - LINE_METAL5_WIDTH / 2, at(load_offset + 0.2 + load_width),
         COLLECTOR_LINE + LINE_METAL5_WIDTH / 2)
     via(at(LINE_JOIN_X), COLLECTOR_LINE, "m3", "m5", 5, 2)
-    box("m5", at(0.2), COLLECTOR_LINE - TRUNK_METAL5[-1] / 2, at(LINE_JOIN_X + 1.0), COLLECTOR_LINE + TRUNK_METAL5[-1] / 2)
+    box("m5", at(TRUNK_INNER), COLLECTOR_LINE - TRUNK_METAL5[-1] / 2, at(LINE_JOIN_X + 1.0), COLLECTOR_LINE + TRUNK_METAL5[-1] / 2)
     hline("m3", input_start[side], at(feedback_offset + feedback_width), INPUT_LINE, BASE_WIDTH)
     label(collector, "m3", at(clamp_offset - 3.0), COLLECTOR_LINE)
     label(base, "m3", at(feedback_offset + 1.0), INPUT_LINE)
