@@ -26,8 +26,9 @@ CUT_RULE = {
 # Rated DC current of one cut of the via above each metal in mA, SG13G2 Process Specification,
 # section 2.15. Metal2 to Metal5 take about 1 mA per um of width, TopMetal wires 2 um wide 30 mA.
 CUT_CURRENT = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 1.4, "tm1": 10.0}
-# Least pad of each metal over a stack, enough for one cut above and below
-PAD_MIN = {"m1": 0.31, "m2": 0.31, "m3": 0.31, "m4": 0.31, "m5": 0.62, "tm1": 1.9, "tm2": 2.0}
+# Least pad of each metal over a stack, enough for one cut above and below and, on Metal4, for
+# the least area of a pad standing alone
+PAD_MIN = {"m1": 0.31, "m2": 0.31, "m3": 0.31, "m4": 0.4, "m5": 0.62, "tm1": 1.9, "tm2": 2.0}
 
 # DC currents in mA at fast_cold, the largest of both ranges in the record of make wire-current
 TAIL_CURRENT = 9.6
@@ -49,11 +50,12 @@ PLACEMENT = {
     "komra_cmfb": (db.Trans.R0, 241.3),
 }
 
-# Collector lanes
-# Run colp and coln straight on TopMetal2 at x = +/-LANE, narrow, since they carry no DC current.
-LANE = 5.0
-LANE_WIDTH = 2.0
-JOG_WIDTH = 0.3
+# Collector lines, x of the rise to the core and of the rise from it, and width
+# Keep the rise to the core 8 um from its mirror image, where the extraction finds the least
+# coupling of colp and coln, and the rise from the core just outside the HG capacitor's plate.
+LOWER_X = 4.0
+UPPER_X = 14.0
+COLLECTOR_WIDTH = 0.2
 
 # Channels beside the blocks, TopMetal1 centre x and width
 CHANNEL = {
@@ -186,17 +188,6 @@ def local(block, x, y):
     return block[1] * db.DPoint(x, y)
 
 
-def trunk(block, label):
-    """Return the x in the block frame of a collector's Metal5 trunk, read from the core's bottom 3 um."""
-    cell, trans, _ = block
-    side = 1 if label == "colp" else -1
-    probe = db.Region(db.DBox(side * 0.1, 0.0, side * 3.0, 3.0).to_itype(layout.dbu))
-    piece = (db.Region(cell.begin_shapes_rec(layout.layer(LAYER["m5"], 0))) & probe).merged().bbox()
-    if piece.empty():
-        fail("no collector trunk of %s near the axis" % label)
-    return piece.to_dtype(layout.dbu).center().x
-
-
 # Tail
 # Land the tail on the core's tail bus and the bias's tail line on each side, and join them on
 # TopMetal2 straps outside colp and coln.
@@ -208,35 +199,29 @@ for core_x, bias_x in ((31.0, -20.0), (-33.25, 20.0)):
     wire("tm2", x1, y2, x2, y2, 2.0)
 
 # Collector lines
-# Jog colp out of the core's trunk bottom on Metal5, land it on TopMetal2 in its lane, and run
-# it straight down to the followers' base line and up from the core's collector bar to the
-# sense resistors' pin. coln is the mirror image.
+# Run colp and coln on narrow Metal5 lines and no TopMetal, which the stacks would load. Rise
+# from the followers' line B, which is colp's on the left and coln's on the right, to the
+# core's collector strap of the same side. Rise again from the core's collector bar, outside
+# the HG capacitor's Metal5 plate, and cross in the gap over the core to the sense resistors'
+# pin. coln is the mirror image of colp.
 lengths = {}
 for name, side in (("colp", 1), ("coln", -1)):
-    lane = side * LANE
-    # Jog out from the core's trunk bottom
-    low = local(core, trunk(core, name), 3.0)
-    jog = wire("m5", low.x, low.y, lane, low.y, PAD_MIN["m5"], end=0.0)
-    stack(name, db.DPoint(lane, low.y), 0.62, 0.62, "m5")
-    # Land on the core's collector bar
-    high = at(core, name)
-    stack(name, db.DPoint(lane, high.y), 0.62, 0.62, "m5")
-    # Jog the followers' base line out on Metal5, beside the shield strip
-    above, below = local(output, side * 1.6, 0.7), local(output, lane, -3.0)
-    jog += wire("m5", above.x, above.y, lane, above.y, JOG_WIDTH)
-    jog += wire("m5", lane, above.y, lane, below.y, JOG_WIDTH)
-    stack(name, below, 0.62, 0.62, "m5")
-    # Jog the sense resistors' pin out on Metal3
-    sense = at(cmfb, name) + db.DVector(0, 0.2)
-    jog += wire("m3", sense.x, sense.y, lane, sense.y, JOG_WIDTH)
-    stack(name, db.DPoint(lane, sense.y), 0.62, 0.62, "m3")
-    # Run the lanes
-    down = wire("tm2", lane, below.y, lane, low.y, LANE_WIDTH)
-    up = wire("tm2", lane, high.y, lane, sense.y, LANE_WIDTH)
-    lengths[name] = (down, up, jog)
-for name, (down, up, jog) in lengths.items():
-    print("  %s runs %.2f um on TopMetal2 down to the followers, %.2f um up to the sense resistors,"
-          " and %.2f um in jogs" % (name, down, up, jog))
+    # Rise from the followers to the core
+    x = -side * LOWER_X
+    base, strap = local(output, x, -4.0), local(core, x, 1.8)
+    lower = wire("m5", x, base.y, x, strap.y, COLLECTOR_WIDTH)
+    stack(name, strap, 0.31, 0.31, "m3", "m5")
+    # Rise from the core's collector bar and cross to the sense resistors
+    bar, sense = at(core, name), at(cmfb, name)
+    turn = local(core, side * UPPER_X, 87.9)
+    upper = wire("m5", turn.x, bar.y, turn.x, turn.y, COLLECTOR_WIDTH)
+    upper += wire("m5", turn.x, turn.y, sense.x, turn.y, COLLECTOR_WIDTH)
+    stack(name, db.DPoint(sense.x, turn.y), 0.31, 0.31, "m3", "m5")
+    upper += wire("m3", sense.x, turn.y, sense.x, sense.y, 0.4)
+    lengths[name] = (lower, upper)
+for name, (lower, upper) in lengths.items():
+    print("  %s runs %.2f um from the followers to the core and %.2f um from the core to the sense"
+          " resistors" % (name, lower, upper))
 
 # Links between the followers and the bias
 # Take lssink, and regsink with passgate, straight across the gap on Metal3 from the
