@@ -38,11 +38,12 @@ SINK_CURRENT = 4.35
 STEER_CURRENT = 0.41
 OTATAIL_CURRENT = 0.11
 
-# Floorplan, bottom to top, each block centred on x = 0, 3 um apart
-# Set the followers under the core and the common-mode loop over it, so that colp and coln
-# leave the core's collector trunks at both ends for the nearest block. Turn the followers
-# over, to bring their base lines up to the core and their pin row down to the bias, and
-# mirror the bias, to bring its sink lines under the followers' sides.
+# Floorplan, bottom to top, orientation and y of each block's origin, centred on x = 0, 3 um apart
+# Set the followers under the core and the common-mode loop over it, so that colp and coln reach
+# the core's collector straps from the followers and its collector bar from the sense resistors
+# by the shortest lines. Turn the followers over, to bring their base lines up to the core and
+# their pin row down to the bias, and mirror the bias, to bring its sink lines under the
+# followers' sides.
 PLACEMENT = {
     "komra_bias": (db.Trans.M90, 42.2),
     "komra_output": (db.Trans.M0, 111.0),
@@ -51,8 +52,9 @@ PLACEMENT = {
 }
 
 # Collector lines, x of the rise to the core and of the rise from it, and width
-# Keep the rise to the core 8 um from its mirror image, where the extraction finds the least
-# coupling of colp and coln, and the rise from the core just outside the HG capacitor's plate.
+# Rises to the core at 3, 4 and 5 um and from the core at 13, 14, 16 and 18 um from the axis
+# gave within 0.2 fF the same extracted collector capacitance. Take 4 and 14 um, the latter
+# just outside the Metal5 plate of the core's HG capacitor.
 LOWER_X = 4.0
 UPPER_X = 14.0
 COLLECTOR_WIDTH = 0.2
@@ -161,6 +163,8 @@ for name, (rotation, y) in PLACEMENT.items():
         fail("%s is missing, draw the leaf blocks first" % os.path.relpath(path, ROOT))
     source = db.Layout()
     source.read(path)
+    if source.cell(name) is None:
+        fail("%s has no top cell %s" % (os.path.relpath(path, ROOT), name))
     cell = layout.create_cell(name)
     cell.copy_tree(source.cell(name))
     trans = db.DCplxTrans(1, 0, False, 0, y) * db.DCplxTrans(db.DTrans(rotation, 0, 0))
