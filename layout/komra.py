@@ -15,14 +15,8 @@ PIN, TEXT = 2, 25
 GRID = 0.005
 
 # Cut size, space, enclosure by the metal below and by the metal above, in um
-CUT_RULE = {
-    "m1": (0.19, 0.29, 0.06, 0.06),
-    "m2": (0.19, 0.29, 0.06, 0.06),
-    "m3": (0.19, 0.29, 0.06, 0.06),
-    "m4": (0.19, 0.29, 0.06, 0.06),
-    "m5": (0.42, 0.42, 0.1, 0.42),
-    "tm1": (0.9, 1.06, 0.5, 0.5),
-}
+CUT_RULE = dict({metal: (0.19, 0.29, 0.06, 0.06) for metal in METALS[:4]},
+                m5=(0.42, 0.42, 0.1, 0.42), tm1=(0.9, 1.06, 0.5, 0.5))
 # Rated DC current of one cut of the via above each metal in mA, SG13G2 Process Specification,
 # section 2.15. Metal2 to Metal5 take about 1 mA per um of width, TopMetal wires 2 um wide 30 mA.
 CUT_CURRENT = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 1.4, "tm1": 10.0}
@@ -31,12 +25,15 @@ CUT_CURRENT = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 1.4, "tm1": 10.
 PAD_MIN = {"m1": 0.31, "m2": 0.31, "m3": 0.31, "m4": 0.4, "m5": 0.62, "tm1": 1.9, "tm2": 2.0}
 
 # DC currents in mA at fast_cold, the largest of both ranges in the record of make wire-current
+# Size each tail landing for the whole tail current, and each landing of a supply that lands on
+# both sides of its block for half of the block's current, since the blocks are symmetric.
 TAIL_CURRENT = 9.6
-SUPPLY_CURRENT = 9.6
+SUPPLY_CURRENT = {"komra_core": 9.6, "komra_output": 8.8, "komra_cmfb": 0.52}
 GROUND_CURRENT = 16.8
 SINK_CURRENT = 4.35
 STEER_CURRENT = 0.41
 OTATAIL_CURRENT = 0.11
+LINK_CURRENT = 0.061
 
 # Floorplan, bottom to top, orientation and y of each block's origin, centred on x = 0, 3 um apart
 # Set the followers under the core and the common-mode loop over it, so that colp and coln reach
@@ -129,8 +126,7 @@ def wire(metal, x1, y1, x2, y2, width, end=None):
     """Draw a straight wire between two points, and return its length."""
     end = width / 2 if end is None else end
     if abs(x1 - x2) < 1e-6:
-        shape(metal, box(x1 - width / 2, y1 - end, x1 + width / 2, y2 + end) if y2 > y1
-              else box(x1 - width / 2, y2 - end, x1 + width / 2, y1 + end))
+        shape(metal, box(x1 - width / 2, min(y1, y2) - end, x1 + width / 2, max(y1, y2) + end))
     elif abs(y1 - y2) < 1e-6:
         shape(metal, box(min(x1, x2) - end, y1 - width / 2, max(x1, x2) + end, y1 + width / 2))
     else:
@@ -138,12 +134,13 @@ def wire(metal, x1, y1, x2, y2, width, end=None):
     return abs(x2 - x1) + abs(y2 - y1)
 
 
-def to_channel(name, x, y, height, channel=None):
+def to_channel(name, x, y, height, channel=None, current=0.0):
     """Run a TopMetal2 stub from a landing to its TopMetal1 channel, and drop a TopVia2 there."""
     cx, width = CHANNEL[channel or name]
     height = max(height, 2.0)
     wire("tm2", x, y, cx, y, height, end=max(height, width) / 2)
-    cuts("tm1", centred(cx, y, width, height))
+    if cuts("tm1", centred(cx, y, width, height)) * CUT_CURRENT["tm1"] < max(current, 1e-6):
+        fail("%s meets its channel at %.2f with too few cuts for %.2f mA" % (name, y, current))
     spans.setdefault(channel or name, []).append(y)
 
 
@@ -197,8 +194,8 @@ def local(block, x, y):
 # TopMetal2 straps outside colp and coln.
 print("drawing the nets")
 for core_x, bias_x in ((31.0, -20.0), (-33.25, 20.0)):
-    x1, y1 = stack("tail", local(core, core_x, -3.15), 3.0, 3.0, "m1", current=TAIL_CURRENT / 2)
-    x2, y2 = stack("tail", local(bias, bias_x, -39.95), 3.0, 3.0, "m2", current=TAIL_CURRENT / 2)
+    x1, y1 = stack("tail", local(core, core_x, -3.15), 3.0, 3.0, "m1", current=TAIL_CURRENT)
+    x2, y2 = stack("tail", local(bias, bias_x, -39.95), 3.0, 3.0, "m2", current=TAIL_CURRENT)
     wire("tm2", x1, y1, x1, y2, 2.0)
     wire("tm2", x1, y2, x2, y2, 2.0)
 
@@ -208,7 +205,6 @@ for core_x, bias_x in ((31.0, -20.0), (-33.25, 20.0)):
 # core's collector strap of the same side. Rise again from the core's collector bar, outside
 # the HG capacitor's Metal5 plate, and cross in the gap over the core to the sense resistors'
 # pin. coln is the mirror image of colp.
-lengths = {}
 for name, side in (("colp", 1), ("coln", -1)):
     # Rise from the followers to the core
     x = -side * LOWER_X
@@ -222,8 +218,6 @@ for name, side in (("colp", 1), ("coln", -1)):
     upper += wire("m5", turn.x, turn.y, sense.x, turn.y, COLLECTOR_WIDTH)
     stack(name, db.DPoint(sense.x, turn.y), 0.31, 0.31, "m3", "m5")
     upper += wire("m3", sense.x, turn.y, sense.x, sense.y, 0.4)
-    lengths[name] = (lower, upper)
-for name, (lower, upper) in lengths.items():
     print("  %s runs %.2f um from the followers to the core and %.2f um from the core to the sense"
           " resistors" % (name, lower, upper))
 
@@ -238,7 +232,8 @@ for name, labels in (("lssink", ["lssink"]), ("regsink", ["regsink", "passgate"]
         wire("m3", point.x, point.y, point.x, gap_y, 0.4)
         wire("m3", point.x, gap_y, target.x, gap_y, 0.4)
     wire("m3", target.x, gap_y, target.x, target.y, 0.4)
-    cuts("m2", centred(target.x, target.y, 0.5, 0.5))
+    if cuts("m2", centred(target.x, target.y, 0.5, 0.5)) * CUT_CURRENT["m2"] < LINK_CURRENT:
+        fail("the %s link lands on too few cuts" % name)
 
 # Followers' outputs
 # Extend each output band on Metal3 out to its channel and stack it up to TopMetal1 there,
@@ -251,7 +246,7 @@ for name, side, sink in (("outp", 1, "sinkp"), ("outn", -1, "sinkn")):
     spans.setdefault(name, []).append(band.y)
     # Land the bias's sink line and run it to the channel
     x, y = stack(sink, local(bias, -side * 66.5, 5.05), 3.0, 3.0, "m2", current=SINK_CURRENT)
-    to_channel(name, x, y, 3.0)
+    to_channel(name, x, y, 3.0, current=SINK_CURRENT)
 
 # Common-mode loop
 # Land otatail on the bias beside its sink line, take it down under the bias to its channel,
@@ -276,14 +271,14 @@ wire("m1", x, y + 0.5, x, y + 0.95, 0.3, end=0.0)
 to_channel("ccm", x, y, 2.0)
 
 # Supplies
-# Land vcc and gnd on both sides of each block, half the block's current a side, and run them
-# to the channels on both sides, joined by a bar over the top and under the bottom.
+# Land vcc and gnd on each block and run them to the channels on both sides, joined by a bar
+# over the top and under the bottom.
 SUPPLY_LANDINGS = [
     ("vcc", bias, -65.5, 11.05, 0.4, 0.4, "m2", 0.0, (1,)),
-    ("vcc", output, 64.25, 50.0, 4.5, 3.0, "tm1", SUPPLY_CURRENT / 2, (1, -1)),
-    ("vcc", core, 42.5, 59.1, 3.0, 4.5, "m1", SUPPLY_CURRENT / 2, (1, -1)),
-    ("vcc", cmfb, 18.5, 11.7, 4.5, 3.0, "m3", 0.0, (1,)),
-    ("vcc", cmfb, -18.5, 16.2, 4.5, 3.0, "m3", 0.0, (1,)),
+    ("vcc", output, 64.25, 50.0, 4.5, 3.0, "tm1", SUPPLY_CURRENT["komra_output"] / 2, (1, -1)),
+    ("vcc", core, 42.5, 59.1, 3.0, 4.5, "m1", SUPPLY_CURRENT["komra_core"] / 2, (1, -1)),
+    ("vcc", cmfb, 18.5, 11.7, 4.5, 3.0, "m3", SUPPLY_CURRENT["komra_cmfb"], (1,)),
+    ("vcc", cmfb, -18.5, 16.2, 4.5, 3.0, "m3", SUPPLY_CURRENT["komra_cmfb"], (1,)),
     ("gnd", bias, -67.75, -16.45, 4.5, 3.0, "m2", GROUND_CURRENT / 2, (1, -1)),
     ("gnd", output, 64.5, -7.5, 0.4, 0.4, "m2", 0.0, (1, -1)),
     ("gnd", core, 46.0, -12.65, 0.6, 0.6, "m1", 0.0, (1, -1)),
@@ -292,7 +287,7 @@ SUPPLY_LANDINGS = [
 for name, block, x, y, width, height, lower, current, sides in SUPPLY_LANDINGS:
     for side in sides:
         x_top, y_top = stack(name, local(block, side * x, y), width, height, lower, current=current)
-        to_channel(name, x_top, y_top, height, name if x_top > 0 else name + "_left")
+        to_channel(name, x_top, y_top, height, name if x_top > 0 else name + "_left", current)
 
 # Channels
 # Draw each channel over the span of its stubs, the supplies out to their bars.
