@@ -49,9 +49,10 @@ PLACEMENT = {
 }
 
 # Collector lines, x of the rise to the core and of the rise from it, and width
-# Rises to the core at 3, 4 and 5 um and from the core at 13, 14, 16 and 18 um from the axis
-# gave within 0.2 fF the same extracted collector capacitance. Take 4 and 14 um, the latter
-# just outside the Metal5 plate of the core's HG capacitor.
+# Rises to the core 3.5 to 5 um from the axis, and from the core 14 to 16 um, gave extracted
+# collector capacitances within 0.2 fF of each other. The rise to the core at 6 um gave 0.7 fF
+# more, and the rise from the core at 13 um, nearer the Metal5 plate of the core's gate
+# capacitor XCG, 0.5 fF more.
 LOWER_X = 4.0
 UPPER_X = 14.0
 COLLECTOR_WIDTH = 0.2
@@ -203,8 +204,8 @@ for core_x, bias_x in ((31.0, -20.0), (-33.25, 20.0)):
 # Run colp and coln on narrow Metal5 lines and no TopMetal, which the stacks would load. Rise
 # from the followers' line B, which is colp's on the left and coln's on the right, to the
 # core's collector strap of the same side. Rise again from the core's collector bar, outside
-# the HG capacitor's Metal5 plate, and cross in the gap over the core to the sense resistors'
-# pin. coln is the mirror image of colp.
+# the Metal5 plate of the core's gate capacitor, and cross in the gap over the core to the
+# sense resistors' pin. coln is the mirror image of colp.
 for name, side in (("colp", 1), ("coln", -1)):
     # Rise from the followers to the core
     x = -side * LOWER_X
