@@ -67,6 +67,7 @@ class Stage:
     sink_current: float
     wiring: np.ndarray
     kelvin: float
+    neutralizer: Branch | None = None
 
     def branches(self):
         """Return each branch with the two nodes it joins, None for ground."""
@@ -131,6 +132,17 @@ def node_matrix(stage, frequency):
     # Loads, feedback legs, degeneration and the loading of the other blocks
     for branch, a, b in stage.branches():
         stamp_branch(matrix, omega, branch, node(a), node(b))
+
+    # Neutralizing capacitor from the collector to the other side's base
+    # Stamp its series part with a plus sign off the diagonal, since the far end is the mirror
+    # node of the base and swings in antiphase.
+    if stage.neutralizer is not None:
+        col, base = node("col"), node("in")
+        series = 1j * omega * stage.neutralizer.c + stage.neutralizer.g
+        for a, b in ((col, col), (base, base), (col, base), (base, col)):
+            matrix[:, a, b] += series
+        _conductance(matrix, col, None, 1j * omega * stage.neutralizer.c1)
+        _conductance(matrix, base, None, 1j * omega * stage.neutralizer.c2)
 
     # Wire capacitance among the wired nodes
     count = len(WIRED)
@@ -492,6 +504,8 @@ def from_dict(data):
     stage["follower"] = HybridPi(**stage["follower"])
     for name in ("emitter", "load", "feedback", "leg_collector", "switch", "leg_input", "sense", "clamp", "sink"):
         stage[name] = Branch(**stage[name])
+    if stage.get("neutralizer") is not None:
+        stage["neutralizer"] = Branch(**stage["neutralizer"])
     stage["wiring"] = np.array(stage["wiring"], dtype=float)
     if stage["wiring"].shape != (len(WIRED), len(WIRED)):
         raise ValueError(f"the wire capacitance matrix has shape {stage['wiring'].shape}")

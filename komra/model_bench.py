@@ -127,6 +127,10 @@ def device_role(device):
         sides = {net.replace("xcore.ep", "xcore.e").replace("xcore.en", "xcore.e") for net in nets[:2]}
         if len(sides) == 1 and {bool(EMITTER_A.match(net)) for net in nets[:2]} == {True, False} and all(map(half_node, nets[:2])):
             return "peaking"
+        if set(nets[:2]) == {"coln", "inn"}:
+            return "neutralizer"
+        if set(nets[:2]) == {"colp", "inp"}:
+            return "mirror"
     elif device.model == "sg13_hv_pmos":
         if {nets[0], nets[2]} == {"xcore.lgp1", "xcore.lgp2"}:
             return "switch"
@@ -145,6 +149,7 @@ SLOTS = {
     "sense": (0,),
     "emitter": (0,),
     "peaking": (0, 1),
+    "neutralizer": (0, 1),
     "feedback": (0, 1),
     "leg_collector": (0, 1),
     "switch": (0, 2),
@@ -153,7 +158,7 @@ SLOTS = {
 
 
 # Net that comes first in the fixture of a role, where the role needs an order
-FIRST = {"load": "vcc", "feedback": "coln", "leg_collector": "coln", "leg_input": "xcore.lgp2", "switch": "xcore.lgp1"}
+FIRST = {"load": "vcc", "feedback": "coln", "neutralizer": "coln", "leg_collector": "coln", "leg_input": "xcore.lgp2", "switch": "xcore.lgp1"}
 
 
 def orient(device, role):
@@ -401,6 +406,7 @@ def build_stage(frequency, parts, wiring, kelvin):
         sink_current=abs(parts["sink"].currents[0]),
         wiring=wiring,
         kelvin=kelvin,
+        neutralizer=fit_branch(frequency, parts["neutralizer"].y, noisy=False),
     )
 
 

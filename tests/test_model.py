@@ -347,3 +347,44 @@ def test_bench_fails_on_a_missing_fixture_current():
     plot = {"frequency": frequency.astype(complex)}
     with pytest.raises(model_bench.BenchError):
         model_bench.fixture_y([fixture], [plot, plot], {"i(vf0_0)": np.array([0.0])})
+
+
+def test_neutralizer_stamps_as_the_two_crossed_capacitors():
+    print("neutralizer against the same capacitors folded as wiring")
+    farad = 5e-15
+    frequency = [1e9, 1e10]
+    with_neutralizer = ideal_stage()
+    with_neutralizer.neutralizer = model.Branch(g=0.0, c=farad, noisy=False)
+    as_wiring = ideal_stage()
+    as_wiring.wiring = model_bench.wiring_matrix([(["coln", "inn"], farad), (["colp", "inp"], farad)])
+    assert model.node_matrix(with_neutralizer, frequency) == pytest.approx(model.node_matrix(as_wiring, frequency))
+
+    # Check the sign: ends that swing in antiphase on the two sides draw no current
+    difference = model.node_matrix(with_neutralizer, frequency) - model.node_matrix(ideal_stage(), frequency)
+    col, base = model.INDEX["col"], model.INDEX["in"]
+    swing = np.zeros(len(model.NODES))
+    swing[col], swing[base] = 1.0, -1.0
+    assert np.abs(difference @ swing).max() == pytest.approx(0.0, abs=1e-18)
+    swing[base] = 1.0
+    assert (difference @ swing)[1, col] == pytest.approx(2j * 2 * math.pi * 1e10 * farad)
+
+
+def test_neutralizer_moves_the_gain_and_survives_a_round_trip():
+    stage = ideal_stage(1e-12)
+    stage.neutralizer = model.Branch(g=0.0, c=50e-15, c1=1e-15, c2=2e-15, noisy=False)
+    assert abs(model.transducer_gain(stage, [5e9])[0]) != pytest.approx(abs(model.transducer_gain(ideal_stage(1e-12), [5e9])[0]), rel=1e-3)
+    again, _ = model.from_dict(model.to_dict(stage, open_loop_pair()))
+    assert again.neutralizer == stage.neutralizer
+    assert model.transducer_gain(again, [5e9]) == pytest.approx(model.transducer_gain(stage, [5e9]))
+
+
+@pytest.mark.parametrize("nets, role", [
+    (["coln", "inn"], "neutralizer"), (["inn", "coln"], "neutralizer"), (["colp", "inp"], "mirror"), (["inp", "colp"], "mirror"),
+])
+def test_roles_of_the_neutralizing_capacitors(nets, role):
+    assert model_bench.device_role(model_bench.Placed("komra_core", "x6", "cap_cmim", nets, {})) == role
+
+
+def test_capacitor_from_a_collector_to_its_own_base_is_refused():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.device_role(model_bench.Placed("komra_core", "x7", "cap_cmim", ["coln", "inp"], {}))
