@@ -421,3 +421,110 @@ over 2 ns. A large sine lifts the collector common mode by about 16 mV at once, 
 common-mode loop takes 10 to 20 ns to bring it back. ``benches/compression.sp`` now runs 40 ns,
 and ``scripts/compression_transistor.py`` refuses a run whose gain over its last 10 periods
 differs by more than 0.01 dB from that of the 10 periods ending 10 ns earlier.
+
+Drawn followers and the assembly cost HG bandwidth
+--------------------------------------------------
+
+With komra_output drawn, the HG bandwidth at slow_hot fell from 10.65 to 10.10 GHz on the
+extracted blocks, and the first assembly gave 9.64 GHz against its limit of 10 GHz. The
+extracted followers put 8.0 fF of base wiring to ground on each collector, and the first
+assembly added 11.6 fF more (6.5 fF to ground and 1.2 fF between colp and coln, which counts
+twice). Runs with groups of extracted capacitors removed showed that a collector's capacitance
+to ground costs about 0.05 GHz per fF at slow_hot, its coupling to the other collector twice
+that, and its coupling to its own output nothing, since the output follows it. The figures below
+are bw_hg at slow_hot from ``signoff sim`` of the ac bench.
+
+==========================================================  ================  ==========
+Attempt                                                     Netlist           bw_hg
+==========================================================  ================  ==========
+Base lines 0.3 um on Metal5 under the follower row          komra_output      12.09 GHz
+Base lines over their own side's outputs, 5.0 um pitch      komra_output      12.44 GHz
+The same, in the whole circuit                              four blocks       10.10 GHz
+Assembly stacked upward, colp 145 um a side                 assembly          9.46 GHz
+Followers under the core, loop over it, TopMetal2 lanes     assembly          9.64 GHz
+Collector trunks outside the base trunks                    assembly          9.81 GHz
+Neutralizing capacitors of 1.5 um                           assembly          10.06 GHz
+Explicit assembly, colp on 0.2 um Metal5 without stacks     assembly          10.28 GHz
+==========================================================  ================  ==========
+
+The komra_output rows have every other block as its schematic. The follower base lines run on
+0.2 um Metal5 over the follower's own emitter, which keeps their field off the substrate. In the
+core, the two collector trunks ran side by side 0.4 um apart on Metal5. They now run outside the
+base trunks (coln, inn, inp, colp from the left), and the collector line's Metal5 starts 1.65 um
+off the axis, which took the coupling between colp and coln from 9.6 to 5.7 fF. The assembly's
+first script ran colp and coln on 2 um TopMetal2 with via stacks at both ends. The explicit
+script runs them on 0.2 um Metal5 from the followers' base line to the core's collector straps
+and from the core's collector line to the sense resistors, clear of the core's gate capacitor,
+whose TopMetal1 plate put 1.0 fF on colp and 0.2 fF on coln. The wiring between the blocks now
+adds 5.3 fF to each collector.
+
+Neutralization and peaking trade against S11
+--------------------------------------------
+
+A capacitor from each collector to the other side's base cancels part of the collector-base
+capacitance of the pair, which sits across the feedback resistor. It buys bandwidth but raises
+the input resistance at high frequency, and at slow_hot the HG input resistance is already 171
+ohm at 1 GHz. Probes on the extracted blocks, before the trunks were moved, gave 10.50 GHz and
+-7.36 dB of HG S11 at slow_hot for about 10 fF, and 12.08 GHz and -3.69 dB for about 30 fF, against
+10.10 GHz and -8.21 dB without. The drawn capacitors were tried on the assembly at four sizes.
+
+=======  ===========  ==============
+Size     bw_hg        HG S11
+=======  ===========  ==============
+1.5 um   10.04 GHz    -7.56 dB
+1.6 um   10.07 GHz    -7.49 dB
+1.7 um   10.10 GHz    -7.42 dB
+1.8 um   10.13 GHz    -7.34 dB
+=======  ===========  ==============
+
+The 1.5 um capacitors are kept, the largest that holds HG S11 within the budget of -7.5 dB.
+Larger peaking capacitors were tried again on the schematics. 8.6 um plates in place of 8.2 um
+gave 0.13 GHz more at slow_hot and took LG S11 at fast_cold from -7.50 to -7.29 dB, because in LG
+at fast_cold the input resistance is 42 ohm at every frequency and more emitter peaking lowers
+it further. The peaking capacitors stay at 8.2 um.
+
+Drawing komra_output and komra_cmfb
+-----------------------------------
+
+The kit's deck asked for these mends.
+
+- An n tap inside the thick-oxide marker needs 0.62 um of NWell around it (NW.e1).
+- Every part of the 640 um pass device of the follower supply must lie within 20 um of a well
+  tie (LU.a), so ties sit above its gate bar as well as at its ends.
+- TopMetal1 wider than 30 um needs slits (Slt.c.TM1), so the supply column is split at the axis.
+- A TopVia1 snapped edge by edge came out off size (TV1.a). Its centre is snapped instead.
+- A well tie's Metal1 drawn 0.03 um inside its diffusion left notches where a tie column met a
+  tie row (M1.b). The tie Metal1 is now the diffusion's box.
+- A widened shield strip of the follower base lines let the emitter straps reach the ground rail
+  on Metal2, which LVS showed as outp shorted to gnd. The shield stops 0.4 um short of the rail.
+
+Without text labels on vfc, d1 and out, the drawn blocks' nets took extracted names, and the
+``.nodeset`` lines of the benches and of the wire check named no node, so ngspice stopped with a
+syntax error. Each of these nets now carries a text label. The two planted faults of the
+common-mode loop patched only ``circuit/komra_cmfb.sp``, which no longer reaches the simulation
+once the block is drawn, so each now patches the layout script and the schematic together.
+
+Drawing the assembly
+--------------------
+
+The flat extraction of the assembly keeps only the top cell's net names, so the ``.nodeset``
+names of the benches (``xcore.ep1``, ``xbias.et1``) found no node. The script copies the blocks'
+inner-net labels into the top cell under their instance names. The kit's KLayout LVS in flat mode
+turned every block label into a top pin and failed its strict port check with matching netlists,
+so ``scripts/lvs_klayout.py`` runs it without that check and checks instead that each of the nine
+ports of komra sits on a layout pin of its own name. TopMetal2 lanes narrower than 2.0 um failed
+TM2.a, and Metal4 pads of 0.31 um failed the least area of M4.d. The first script searched for its
+own via landings. It is now an explicit script of placements, stacks and wires.
+
+Common-mode loop bench lost its operating point with all blocks drawn
+---------------------------------------------------------------------
+
+With komra_output and komra_cmfb drawn, the cmloop bench failed its operating point at
+slow_hot_low_rppd. Its own guess for ``lssink`` sat at VCMI less 1.1 V, the level at which the ac
+bench had stalled before. It now guesses VCMI less 1.0 V, as ``benches/nodeset.sp`` does, and
+converges at every corner. At fast_cold its HG operating point still converges only through
+ngspice's transient fallback. The point it reaches was printed and is the expected one (colp and
+ccm at 2.002 V, outp at 1.140 V, vfc at 2.131 V, passgate at 1.511 V), and guesses moved to those
+levels did not make gmin stepping converge. The follower supply's phase margin at fast_cold fell
+from 73.1 to 62.5 degrees with the drawn followers, which meets its row of 60 degrees and misses
+the budget of 63 degrees.

@@ -47,18 +47,23 @@ def netlist_caption(config, results):
     if len(netlists) != 1:
         raise ValueError(f"the runs name different netlists: {sorted(netlists)}")
     netlist = netlists.pop()
-    if not netlist.startswith("Schematic of "):
-        raise ValueError(f"signoff sim names no schematics, it printed '{netlist or 'nothing'}'")
-    schematic = netlist[len("Schematic of "):].split(", ")
-
-    # Take every listed cell with a layout and no schematic as extracted
     cells = config["library"]["cells"]
     drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+
+    # Take every listed cell as extracted where signoff names no schematic
+    if netlist == "Configured netlists":
+        schematic = []
+    elif netlist.startswith("Schematic of "):
+        schematic = netlist[len("Schematic of "):].split(", ")
+    else:
+        raise ValueError(f"signoff sim names no netlists, it printed '{netlist or 'nothing'}'")
     if any(cell not in cells for cell in schematic):
         raise ValueError(f"signoff sim names schematics {schematic} outside the cells {cells}")
     extracted = [cell for cell in cells if cell not in schematic]
     if any(cell not in drawn for cell in extracted):
         raise ValueError(f"cells {extracted} are neither schematic nor drawn")
+    if not schematic:
+        return f"Extracted {', '.join(extracted[:-1])} and {extracted[-1]}"
     return f"Extracted {' and '.join(extracted)}, schematic {' and '.join(schematic)}"
 
 
@@ -256,7 +261,7 @@ def number(text, unit=""):
 
 
 def record_caption(path, target):
-    return f"From {path} (make {target}), the model fitted by the model bench on the extracted komra_core and komra_bias"
+    return f"From {path} (make {target}), the model fitted by the model bench on the four extracted blocks"
 
 
 def draw_compression(path):

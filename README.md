@@ -2,13 +2,13 @@
 
 KOMRA is an inductor-less, DC-coupled, fully differential broadband gain stage in IHP SG13G2. It sits in the receive path of an optical link, between the transimpedance front end and the limiting chain, and gives 14 dB or more of differential gain to beyond 10 GHz in its high range, with a second, low range and a low untrimmed offset.
 
-The signal path is an npn13G2 emitter-coupled pair with rppd collector loads and shunt-shunt rppd feedback from each collector to its own base. The feedback sets the gain and matches the 100 ohm source at once, with no spiral inductor. This is the technique of D. Lin, B. Schleicher, A. Trasser and H. Schumacher, "A Highly Compact SiGe HBT Differential LNA for 3.1-10.6 GHz Ultra-Wideband Applications", ICUWB 2010, Section III. In the low range an sg13_hv PMOS switches a second feedback leg in parallel. A MIM capacitor across the emitters of each instance pair bypasses the emitter degeneration at high frequency. Emitter followers drive the outputs from a collector supply held near VCMI, a degenerated npn13G2 mirror biases the stage from the 200 uA reference, and an sg13_hv five-transistor OTA holds the collector common mode at VCMI by steering the tail.
+The signal path is an npn13G2 emitter-coupled pair with rppd collector loads and shunt-shunt rppd feedback from each collector to its own base. The feedback sets the gain and matches the 100 ohm source at once, with no spiral inductor. This is the technique of D. Lin, B. Schleicher, A. Trasser and H. Schumacher, "A Highly Compact SiGe HBT Differential LNA for 3.1-10.6 GHz Ultra-Wideband Applications", ICUWB 2010, Section III. In the low range an sg13_hv PMOS switches a second feedback leg in parallel. A MIM capacitor across the emitters of each instance pair bypasses the emitter degeneration at high frequency, and a small MIM capacitor from each collector to the other side's base cancels part of the pair's collector-base capacitance. Emitter followers drive the outputs from a collector supply held near VCMI, a degenerated npn13G2 mirror biases the stage from the 200 uA reference, and an sg13_hv five-transistor OTA holds the collector common mode at VCMI by steering the tail.
 
 ```
           ┌───────────────────── komra_core ─────────────────────┐
  INP ────►│ 16 + 16 npn13G2, Re and peaking C, loads Rc          │ colp, coln ──► komra_output ──► OUTP, OUTN
  INN ────►│ Rf1 (HG) in parallel with Rf2a, MP, Rf2b (LG)        │                12 + 12 followers
- HG  ────►│ collector clamps, HG pull-up and slow gate driver    │                supply near the collector CM + 0.14 V
+ HG  ────►│ neutralizing C, clamps, HG pull-up, slow gate driver │                supply near the collector CM + 0.14 V
           └──────────────────────────┬───────────────────────────┘
                                      │ tail               colp, coln ──► komra_cmfb ◄── VCMI
  IREF ──────────────────────────► komra_bias ◄──────── steer ───────── sense R, 5T OTA, PMOS transconductor
@@ -101,6 +101,12 @@ The plan set budgets inside the limits, to leave a reserve for the drawn blocks.
 
 A range change moves the switch gate in 15 to 36 ns over the corners. The pulse bench measures each range 1 us after its range change.
 
+## Views
+
+`circuit/komra.sym` is an xschem symbol of the top level with its nine pins in the port order of `komra`. Place it in your receiver's schematic with `circuit/` on `XSCHEM_LIBRARY_PATH`. The symbol is not expanded into a schematic. It includes the five block files of `circuit/` into your netlist, so that your simulation uses the same subcircuits as the benches. `tests/test_symbol.py` netlists it with xschem and checks the pin order.
+
+`make touchstone` runs the sp bench at the five corners and writes `build/touchstone/komra_RANGE_CORNER.s4p`, a 4-port Touchstone file of each range at each corner from 10 MHz to 100 GHz. Ports 1 to 4 are INP, INN, OUTP and OUTN, each 50 ohm, with the outputs loaded by 1 kohm and 100 fF as in the benches. Each file's comment names the netlists of its run. Read them in any RF simulator, or with scikit-rf, whose `Network.se2gmm(p=2)` gives the differential Sdd in this port order. The files are simulation output, so they are written under `build/` and never committed.
+
 ## Start-up
 
 The circuit starts without a sequence. The startup bench runs three sequences in both ranges. The first ramps VCC, VCMI and IREF together in 100 ns. The second ramps VCC in 100 ns and brings VCMI and IREF 1 us later. The third ramps everything together in 10 us. Each is timed from the end of its last ramp until the collector common mode stays within 25 mV of VCMI. While VCC is up and VCMI and IREF are still absent, the input pair carries no current and sees up to 1.97 V between collector and emitter at tt and 2.08 V at fast_cold, and the OTA tail sink up to 1.64 V as VCMI ramps. `signoff/pending` lists this with the three cures tried, which `doc/design_notes.rst` records.
@@ -111,7 +117,7 @@ Each block is one hand-written SPICE subcircuit in `circuit/`. The top level `ko
 
 | Block | Ports | Contents |
 |---|---|---|
-| komra_core | inp inn colp coln tail hg vcc gnd | Input pair of 16 separate npn13G2 a side, 100 ohm emitter resistors and 100 fF peaking capacitors, 135 ohm loads, HG feedback of 461 ohm, LG legs of 33 ohm, an 80 um switch and 33 ohm, collector clamps, HG pull-up and gate driver |
+| komra_core | inp inn colp coln tail hg vcc gnd | Input pair of 16 separate npn13G2 a side, 100 ohm emitter resistors and 100 fF peaking capacitors, 135 ohm loads, HG feedback of 461 ohm, LG legs of 33 ohm, an 80 um switch and 33 ohm, neutralizing capacitors of 1.5 by 1.5 um from each collector to the other side's base, collector clamps, HG pull-up and gate driver |
 | komra_bias | iref steer tail sinkp sinkn otatail lssink regsink vcc gnd | Degenerated npn13G2 mirror from IREF. Sinks the two follower currents, the OTA tail and two follower supply currents. The tail of 7.4 mA takes its reference from `steer` |
 | komra_output | colp coln outp outn ccm lssink regsink passgate vcc gnd | Two emitter followers of 12 npn13G2 each, and the flipped follower that holds their collector supply near the sensed collector common mode `ccm` plus 0.14 V. The top level joins `passgate` to `regsink` |
 | komra_cmfb | colp coln vcmi ccm steer otatail vcc gnd | 5 kohm sense resistors onto `ccm`, five-transistor OTA against VCMI, PMOS transconductor into `steer`, 3.7 pF compensation |
@@ -119,16 +125,19 @@ Each block is one hand-written SPICE subcircuit in `circuit/`. The top level `ko
 
 ## Layout
 
-komra_core and komra_bias are drawn by the klayout.db scripts `layout/komra_core.py` and `layout/komra_bias.py`, which place the kit's PCells one at a time and draw the wires as plain rectangles and vias. `make layout` writes `build/gds/komra_core.gds` and `build/gds/komra_bias.gds`.
+Each block is drawn by a klayout.db script in `layout/`, which places the kit's PCells one at a time and draws the wires as plain rectangles and vias. `layout/komra.py` then places the four drawn blocks and draws the nets between them, which makes the IP's GDS. `make layout` writes `build/gds/komra_core.gds`, `komra_bias.gds`, `komra_output.gds`, `komra_cmfb.gds` and, last, `komra.gds`.
 
-| Block | Size | Matching |
+| Cell | Size | Matching |
 |---|---|---|
-| komra_core | 92.6 by 99.9 um | Mirror-symmetric about the vertical axis. The pair is a checkerboard, ABAB over BABA, so that each side is common-centroid in both directions and the mirror maps side p onto side n. Each collector trunk runs beside the other side's base trunk |
+| komra_core | 92.6 by 99.9 um | Mirror-symmetric about the vertical axis. The pair is a checkerboard, ABAB over BABA, so that each side is common-centroid in both directions and the mirror maps side p onto side n. The trunks beside the axis run coln, inn, inp, colp, so that each collector runs beside the other side's base and the two collectors stay apart. The neutralizing capacitors are mirror images beside the trunks |
 | komra_bias | 131.5 by 54.2 um | Mirror rows with the reference in the centre, and the tail devices placed about the steering reference |
+| komra_output | 129.5 by 62.2 um | One mirror-symmetric row of 24 followers at a 5 um pitch, ABBAABBAABBA from the axis, so that each side is common-centroid and the mirror maps side p onto side n. The pass device and its capacitor sit beside the row |
+| komra_cmfb | 51.2 by 92.1 um | The two sense resistors side by side between dummies. The OTA's input pair and load are each two halves in ABBA rows, common-centroid, with the transconductor and the 50 by 50 um compensation capacitor above them |
+| komra | 183.0 by 343.4 um | The bias, the followers, the core and the common-mode loop stacked on one axis. colp and coln reach the followers and the sense resistors on mirror-image 0.2 um Metal5 lines, 22.7 um down to the followers and 58.7 um up to the sense resistors |
 
-The wires that carry DC current are sized for the currents at fast_cold, the corner of the largest currents, within the kit's ratings. In the core each collector runs from its load on a Metal5 line over the Metal3 line and down a tapered Metal5 trunk over the Metal4 trunk, and the tail spine and the supply bus are widened. In the bias the ground line is widened. `make wire-current` judges every wire piece and cut group of both blocks at every corner and writes `doc/records/wire_current.txt`.
+The wires that carry DC current are sized for the currents at fast_cold, the corner of the largest currents, within the kit's ratings. In the core each collector runs from its load on a Metal5 line over the Metal3 line and down a tapered Metal5 trunk over the Metal4 trunk, and the tail spine and the supply bus are widened. In the bias the ground line is widened. The follower outputs run on 4.6 um of Metal3 and the follower supply on TopMetal1. `make wire-current` judges every wire piece and cut group of the four blocks at every corner and writes `doc/records/wire_current.txt`. The wires between the blocks are sized by `layout/komra.py` itself, which checks the cuts of every landing against the current of its net at fast_cold and draws the supply and sink channels on TopMetal1 and TopMetal2, but no mesh solve judges them.
 
-`doc/plots/layout_komra_core.png` and `doc/plots/layout_komra_bias.png` show the two layouts (`make layout-png`, or `make plots` with the other plots). komra_output and komra_cmfb are not drawn yet.
+`doc/plots/layout_komra.png` and one picture of each block in `doc/plots/` show the layouts (`make layout-png`, or `make plots` with the other plots).
 
 ## Set-up and test
 
@@ -143,9 +152,12 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 
 | Configuration | Cells | What it judges |
 |---|---|---|
-| `signoff/komra.toml` | all four leaf blocks, with komra_core and komra_bias drawn | Every row of the specification and of the project, at five corners, the model bench, and the planted faults that swap the OTA inputs and draw the sense resistors ten times too short |
+| `signoff/komra.toml` | all four leaf blocks, each drawn and extracted | Every row of the specification and of the project, at five corners, the model bench, and the planted faults that swap the OTA inputs and draw the sense resistors ten times too short |
 | `signoff/komra_core.toml` | komra_core | DRC, LVS, extraction and HG bandwidth of the drawn core, and the planted layout fault that lands an HG feedback resistor on the wrong base |
 | `signoff/komra_bias.toml` | komra_bias | DRC, LVS, extraction and common-mode phase margin of the drawn bias |
+| `signoff/komra_output.toml` | komra_output | DRC, LVS, extraction and HG bandwidth of the drawn followers |
+| `signoff/komra_cmfb.toml` | komra_cmfb | DRC, LVS, extraction and common-mode phase margin of the drawn common-mode loop |
+| `signoff/komra_top.toml` | komra, with its four blocks as schematics for LVS | DRC, LVS, extraction and HG bandwidth of the assembled IP, and the planted layout fault that leaves the pass gate of the follower supply open |
 
 `signoff run --release` holds the release bars, under which nothing of what signoff judges may be open. It was run once on each configuration, at the commit of the results table, and each ended SIGNOFF PASS: `signoff/komra.toml` in 3.6 minutes, `signoff/komra_core.toml` and `signoff/komra_bias.toml` in seconds. The three items of `signoff/pending` are the project's own, judged by `make crossings`, `make bad-inputs` and the startup bench's Vce note rather than by a row of signoff. They stay open with their best figures, each after three or more recorded attempts in `doc/design_notes.rst`.
 
@@ -153,17 +165,18 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
-| `cmfb_inputs_swapped.patch` | The two inputs of the common-mode OTA are swapped, so the loop latches | cm_loop_gain, on the cmloop bench of `signoff/komra.toml` |
-| `sense_resistor_short.patch` | The two sense resistors of komra_cmfb are 0.95 um long in place of 9.5 um, near 500 ohm each. HG gain falls to 13.64 dB at slow_hot_low_rppd, and at tt the model's HG gain falls from 16.48 to 15.88 dB with the transistors' (`signoff sim` of the ac and model benches on a copy with the patch applied) | gain_hg, on the ac bench of `signoff/komra.toml` |
+| `cmfb_inputs_swapped.patch` | The two inputs of the common-mode OTA are swapped in the drawn komra_cmfb and its schematic, so the loop latches | cm_loop_gain, on the cmloop bench of `signoff/komra.toml` |
+| `sense_resistor_short.patch` | The two sense resistors of the drawn komra_cmfb and its schematic are 0.95 um long in place of 9.5 um, near 500 ohm each. HG gain falls to 13.64 dB at slow_hot_low_rppd, and at tt the model's HG gain falls from 16.48 to 15.88 dB with the transistors' (`signoff sim` of the ac and model benches on a copy with the patch applied) | gain_hg, on the ac bench of `signoff/komra.toml` |
 | `core_feedback_wrong_base.patch` | The drawn core lands each side's HG feedback resistor on the other side's base | lvs of `signoff/komra_core.toml` |
+| `top_passgate_open.patch` | The assembly leaves the follower supply's pass gate off its link to regsink | lvs of `signoff/komra_top.toml` |
 
 | Command | What it does |
 |---|---|
-| `make` | Runs every bench at tt on the whole circuit and prints the results tables |
+| `make` | Draws the layouts, runs every bench at tt on the whole circuit, the benches side by side, and prints the results tables |
 | `make test` | Known-answer tests, the wire current check, then `signoff run` on every configuration |
-| `make layout` | Draws the layouts into `build/gds` |
+| `make layout` | Draws the four blocks and then the assembly into `build/gds` |
 | `make layout-png` | Draws the layout pictures in `doc/plots/` |
-| `make lvs-klayout` | Runs the kit's KLayout LVS deck on both drawn blocks |
+| `make lvs-klayout` | Runs the kit's KLayout LVS deck on the four drawn blocks and the assembly |
 | `make crossings` | Runs the ac, cmloop and pulse benches at every crossing and VCMI end |
 | `make offset-300` | Runs 300 offset samples at slow_hot |
 | `make bad-inputs` | Runs the bad-input transients |
@@ -173,6 +186,7 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 | `make compression` | Sweeps the model's compression at every corner and checks three points of each curve on the transistors |
 | `make group-delay` | Sets the model's group delay beside the transistors' at every corner |
 | `make yield` | Draws the offset of the model 2000 times at tt and slow_hot |
+| `make touchstone` | Writes the 4-port S-parameters of each range at every corner to `build/touchstone` |
 | `make plots` | Draws the datasheet's plots in `doc/plots/` from runs at every corner and from the model's records |
 | `make clean` | Removes the build folder |
 
