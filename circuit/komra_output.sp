@@ -40,5 +40,6 @@ XMLS vcc ccm lssink gnd sg13_hv_nmos w=20u l=1u ng=4 ; level shift, ccm less one
 XMR1 regsink lssink vfc vfc sg13_hv_pmos w=12u l=1u ng=2 ; sense device of the flipped follower, sets vfc = lssink + Vsg near ccm + 0.14 V
 XMR2 vfc passgate vcc vcc sg13_hv_pmos w=640u l=0.4u ng=64 ; pass device, 9 mA with 0.22 V across at slow_hot
 XCR  vfc gnd cap_cmim w=30u l=30u ; 1.4 pF, holds vfc at high frequency
+XCM  vfc passgate cap_cmim w=10u l=10u ; about 150 fF, splits the poles of the supply loop, 50 to 76 deg at fast_cold and VCMI 1.9 V
 * The top level joins passgate to regsink. The port lets a bench break this loop.
 .ends komra_output

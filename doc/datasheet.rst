@@ -17,7 +17,9 @@ spiral inductor. The technique is that of D. Lin, B. Schleicher, A. Trasser and 
 "A Highly Compact SiGe HBT Differential LNA for 3.1-10.6 GHz Ultra-Wideband Applications",
 ICUWB 2010, Section III. In the low range an sg13_hv PMOS switch adds a second feedback leg in
 parallel. A MIM capacitor across the emitters of each device pair bypasses the emitter
-degeneration at high frequency and extends the bandwidth.
+degeneration at high frequency and extends the bandwidth. A small MIM capacitor from each
+collector to the other side's base cancels part of the pair's collector-base capacitance, which
+sits across the feedback resistor, and wins back bandwidth that the drawn wiring costs.
 
 Emitter followers drive the outputs. Their collectors take their supply from a node that a
 flipped follower holds near the sensed collector common mode plus 0.14 V, which keeps their Vce
@@ -27,8 +29,8 @@ sg13_hv OTA compares the sensed collector common mode with VCMI and steers the t
 so the collectors sit at VCMI and the outputs one Vbe below it.
 
 The circuit is hand-written SPICE in four leaf blocks, komra_core, komra_bias, komra_output and
-komra_cmfb, which the top level komra wires together. komra_core and komra_bias are drawn.
-komra_output and komra_cmfb are simulated as schematics with estimated wire loads.
+komra_cmfb, which the top level komra wires together. Every block is drawn, and the four drawn
+blocks are assembled into one layout of the whole IP.
 
 Pins
 ----
@@ -121,6 +123,12 @@ The circuit needs no power-up sequence. Drive HG to VCC for the high range and t
 low range. A range change moves the gate of the LG switch slowly on purpose, because a fast edge
 kicks the collector common mode. The gate_edge row below gives the edge. The pulse bench judges
 each range 1 us after its range change, so allow that long before you rely on the new gain.
+
+To place the IP in a schematic, use the xschem symbol ``circuit/komra.sym``, whose pins follow
+the port order of komra and which includes the block files into your netlist. For system
+simulation, ``make touchstone`` writes a 4-port Touchstone file of each range at each corner to
+``build/touchstone``, with ports INP, INN, OUTP and OUTN at 50 ohm each and the outputs loaded
+as in the benches.
 
 Corners
 -------
@@ -685,33 +693,54 @@ IREF up with VCC where you can, since the stress lasts as long as they are absen
 Layout
 ------
 
-komra_core and komra_bias are drawn by the klayout.db scripts ``layout/komra_core.py`` and
-``layout/komra_bias.py``, which ``make layout`` runs into ``build/gds``. komra_output and
-komra_cmfb are not drawn yet.
+Each of the four blocks is drawn by a klayout.db script in ``layout/``, and
+``layout/komra.py`` places the four drawn blocks and draws the nets between them. ``make layout``
+runs the block scripts and then the assembly into ``build/gds``.
 
 .. list-table::
    :header-rows: 1
    :widths: 18 22 60
 
-   * - Block
+   * - Cell
      - Size
      - Matching
    * - komra_core
      - 92.6 by 99.9 um
      - Mirror-symmetric about the vertical axis. The pair is a checkerboard, ABAB over BABA, so
-       each side is common-centroid in both directions. Each collector trunk runs beside the
-       other side's base trunk.
+       each side is common-centroid in both directions. The trunks beside the axis run coln,
+       inn, inp and colp, so that each collector runs beside the other side's base and the
+       collectors stay apart. The neutralizing capacitors are mirror images beside the trunks.
    * - komra_bias
      - 131.5 by 54.2 um
      - Mirror rows with the reference in the centre, and the tail devices placed about the
        steering reference.
+   * - komra_output
+     - 129.5 by 62.2 um
+     - One mirror-symmetric row of 24 followers, ABBAABBAABBA from the axis, so that each side is
+       common-centroid. The pass device and its capacitor sit beside the row.
+   * - komra_cmfb
+     - 51.2 by 92.1 um
+     - The two sense resistors side by side between dummies. The OTA's input pair and load are
+       each two halves in ABBA rows, common-centroid.
+   * - komra
+     - 183.0 by 343.4 um
+     - The bias, the followers, the core and the common-mode loop on one axis. colp and coln
+       reach the followers and the sense resistors on mirror-image 0.2 um Metal5 lines.
 
-``signoff run signoff/komra_core.toml`` and ``signoff run signoff/komra_bias.toml`` judge each
-drawn block on its own. Each ends SIGNOFF PASS, with zero DRC errors and an LVS match. The kit's
-own KLayout LVS deck also matches both blocks (``make lvs-klayout``, recorded in
-``doc/records/lvs_klayout.txt``). ``make wire-current`` judges the DC current of every wire
-piece and cut of both blocks against the kit's ratings at every corner, and its record
-``doc/records/wire_current.txt`` finds no item over its rating.
+``signoff run`` on ``signoff/komra_core.toml``, ``komra_bias.toml``, ``komra_output.toml``,
+``komra_cmfb.toml`` and ``komra_top.toml`` judges each drawn cell on its own. Each ends SIGNOFF
+PASS, with zero DRC errors and an LVS match. The kit's own KLayout LVS deck also matches every
+block and the assembly (``make lvs-klayout``, recorded in ``doc/records/lvs_klayout.txt``).
+``make wire-current`` judges the DC current of every wire piece and cut of the four blocks
+against the kit's ratings at every corner, and its record ``doc/records/wire_current.txt`` finds
+no item over its rating. The wires between the blocks are sized by ``layout/komra.py``, which
+checks the cuts of each landing against its current at fast_cold. No mesh solve judges them.
+
+.. figure:: plots/layout_komra.png
+   :width: 50%
+
+   The assembled IP as drawn by ``layout/komra.py``, rendered from ``build/gds/komra.gds`` by
+   ``make plots``.
 
 .. figure:: plots/layout_komra_core.png
    :width: 60%
@@ -723,6 +752,18 @@ piece and cut of both blocks against the kit's ratings at every corner, and its 
    :width: 80%
 
    komra_bias as drawn by ``layout/komra_bias.py``, rendered from ``build/gds/komra_bias.gds``
+   by ``make plots``.
+
+.. figure:: plots/layout_komra_output.png
+   :width: 80%
+
+   komra_output as drawn by ``layout/komra_output.py``, rendered from
+   ``build/gds/komra_output.gds`` by ``make plots``.
+
+.. figure:: plots/layout_komra_cmfb.png
+   :width: 40%
+
+   komra_cmfb as drawn by ``layout/komra_cmfb.py``, rendered from ``build/gds/komra_cmfb.gds``
    by ``make plots``.
 
 Plots

@@ -9,6 +9,7 @@ LEVEL_SHIFT = {"w": "20u", "l": "1u", "ng": "4"}
 SENSE = {"w": "12u", "l": "1u", "ng": "2"}
 PASS = {"w": "640u", "l": "0.4u", "ng": "64"}
 SUPPLY_CAP = {"w": "30u", "l": "30u"}
+MILLER_CAP = {"w": "10u", "l": "10u"}
 
 # Layers
 ACTIVE, PPLUS, GATPOLY, CONTACT, NWELL, THICK_OXIDE = (1, 0), (14, 0), (5, 0), (6, 0), (31, 0), (44, 0)
@@ -70,6 +71,10 @@ VFC_STRAP_WIDTH = 1.7
 # Small devices beside the pass device, and the supply capacitor on the other side
 SENSE_X, LEVEL_SHIFT_X, SMALL_Y = 36.0, 45.0, PASS_Y
 CAP_X, CAP_Y = -62.0, PASS_Y
+# Miller capacitor above the small devices, clear of the supply column and the rail
+MILLER_X, MILLER_Y = 38.0, PASS_Y + 20.5
+MILLER_STRAP_X = (28.0, 30.0)
+MILLER_LINE = (PASS_Y + 25.0, PASS_Y + 25.5)
 
 # Rails and pins
 RAIL = (PASS_Y + 32.5, PASS_Y + 36.5)
@@ -339,6 +344,16 @@ rect(METAL2, -0.15, gate_y, 0.15, PIN_Y[1])
 cap_size = float(SUPPLY_CAP["w"][:-1])
 place(pcell("cmim", **SUPPLY_CAP), CAP_X, CAP_Y)
 rect(TOPMETAL1, CAP_X + cap_size - 1.0, DRAIN_TOP_METAL[0], plate_left, DRAIN_TOP_METAL[1])
+
+# Miller capacitor, top plate on the collector supply and bottom plate on the pass gate
+miller_size = float(MILLER_CAP["w"][:-1])
+place(pcell("cmim", **MILLER_CAP), MILLER_X, MILLER_Y)
+rect(TOPMETAL1, MILLER_STRAP_X[0], MILLER_Y + 0.5, MILLER_X + 3.0, MILLER_Y + 2.5)
+rect(TOPMETAL1, MILLER_STRAP_X[0], DRAIN_TOP_METAL[0], MILLER_STRAP_X[1], MILLER_Y + 2.5)
+rect(TOPMETAL1, plate_right - 1.0, DRAIN_TOP_METAL[0], MILLER_STRAP_X[1], DRAIN_TOP_METAL[1])
+# Take the pass gate across to the bottom plate on Metal5, over the pin tracks
+stack(-0.3, MILLER_LINE[0] - 0.05, 0.3, MILLER_LINE[1] + 0.05, METAL2, METAL5)
+rect(METAL5, -0.3, MILLER_LINE[0], MILLER_X, MILLER_LINE[1])
 
 # Sense device, sources and well on the collector supply, drain on regsink, gate on lssink
 print("drawing the sense and level shift devices")
