@@ -97,8 +97,8 @@ Operating conditions
    * - VCMI
      - 1.95 V
      - 2.0 V
-     - 2.05 V
-     - Window from the crossings record, see Crossings
+     - 2.00 V
+     - Window over which every row holds at the five corners, see Crossings
    * - IREF
      -
      - 200 uA
@@ -521,20 +521,24 @@ Crossings
 
 The five corners move the passives and the transistors together. ``make crossings`` also runs
 the ac, cmloop and pulse benches at the 64 crossings of the MOS, HBT, rppd and MIM corners with
-both supply ends and both temperature ends, and at VCMI 1.95 and 2.05 V at the four corners of
-the specification. ``doc/records/crossings.txt`` holds every figure of its last run, made on
-extracted komra_core and komra_bias with schematic komra_output and komra_cmfb. The noise, sp,
-offset and startup benches are not run at the crossings.
+both supply ends and both temperature ends, and at VCMI 1.90, 1.95, 2.05 and 2.10 V at the five
+corners. ``doc/records/crossings.txt`` holds every figure of its last run, made on the four
+extracted blocks. In that run the ac and cmloop benches ran on the present circuit, and the
+pulse runs were read back from an earlier run on the circuit without the Miller capacitor of the
+follower supply. The noise, sp, offset and startup benches are not run at the crossings.
 
-Every row of the ac and cmloop benches holds at VCMI 1.95 and 2.05 V, which sets the VCMI window
-of the operating conditions. The LG gain leaves its window at 13 crossings. Twelve of them are
-ss MOS at 2.625 V, where the gain is too high, and one is ff_wbb_lv_hot, where it is too low.
-These stand in ``signoff/pending``. Every other row holds at every crossing.
+Every row of the three benches holds at the five corners from VCMI 1.95 to 2.00 V, which sets
+the VCMI window of the operating conditions. At 2.05 V the HG gain is 13.77 dB at
+slow_hot_low_rppd, and at 1.90 V the LG gain is 9.15 dB at slow_cold. The LG gain leaves its
+window at 13 crossings. Twelve of them are ss MOS at 2.625 V, where the gain is too high, and
+one is ff_wbb_lv_hot, where it is too low. These stand in ``signoff/pending``. Every other row
+holds at every crossing.
 
-Every one of the 216 runs of that record gave its figures. The table gives the worst figure of
-each row over the record. A crossing is named by its MOS corner, then the HBT, rppd and MIM
-corners (w for wcs, b for bcs), the supply (lv for 2.375 V, hv for 2.625 V) and the
-temperature. A corner of the specification with a VCMI suffix has VCMI at 1.95 or 2.05 V.
+Every one of the 252 runs of that record gave its figures. The table gives the worst figure of
+each row over the 64 crossings and the corners of the specification at VCMI 1.95 V. A crossing
+is named by its MOS corner, then the HBT, rppd and MIM corners (w for wcs, b for bcs), the
+supply (lv for 2.375 V, hv for 2.625 V) and the temperature. A corner of the specification with
+a VCMI suffix has VCMI at that value.
 
 .. list-table::
    :header-rows: 1
@@ -550,23 +554,23 @@ temperature. A corner of the specification with a VCMI suffix has VCMI at 1.95 o
      - ss_wbb_lv_hot
    * - gain_lg
      - 6 to 9 dB
-     - 5.93 to 10.01 dB, missed
+     - 5.93 to 10.00 dB, missed
      - ff_wbb_lv_hot, ss_bww_hv_cold
    * - bw_hg
      - at least 10 GHz
-     - 10.26 GHz
+     - 10.10 GHz
      - ss_wwb_lv_hot
    * - bw_lg
      - at least 10 GHz
-     - 21.91 GHz
-     - slow_hot_vcmi2v05
+     - 21.35 GHz
+     - ss_wwb_lv_hot
    * - s11_hg
      - at most -7 dB
-     - -7.70 dB
-     - slow_hot_vcmi2v05
+     - -7.68 dB
+     - ss_wwb_lv_hot
    * - s11_lg
      - at most -7 dB
-     - -7.12 dB
+     - -7.20 dB
      - ff_bbw_hv_cold
    * - ccm_error
      - at most 25 mV
@@ -574,23 +578,23 @@ temperature. A corner of the specification with a VCMI suffix has VCMI at 1.95 o
      - ss_wbw_hv_hot
    * - ocm_drop
      - 0.70 to 1.00 V
-     - 0.767 to 0.880 V
-     - ss_bbw_hv_hot, slow_cold_vcmi2v05
+     - 0.767 to 0.879 V
+     - ss_bbw_hv_hot, ff_www_lv_cold
    * - cm_loop_gain
      - at least 30 dB
-     - 33.26 dB
-     - slow_hot_vcmi2v05
+     - 33.87 dB
+     - ff_wbw_lv_hot
    * - cm_phase_margin
      - at least 60 deg
-     - 63.38 deg
+     - 62.69 deg
      - ff_wwb_hv_cold
    * - supply_loop_gain
      - at least 30 dB
-     - 40.35 dB
-     - slow_hot_vcmi2v05
+     - 41.77 dB
+     - ss_bbw_lv_hot
    * - supply_phase_margin
      - at least 60 deg
-     - 69.74 deg
+     - 76.88 deg
      - fast_cold_vcmi1v95
    * - power
      - at most 75 mW
@@ -602,11 +606,11 @@ temperature. A corner of the specification with a VCMI suffix has VCMI at 1.95 o
      - ss_wbw_lv_hot
    * - pulse_rise
      - at most 40 ps
-     - 39.35 ps
+     - 39.67 ps
      - ss_wwb_lv_hot
    * - vce_max
      - at most 1.5 V
-     - 1.497 V
+     - 1.495 V
      - ss_bbw_hv_hot
    * - gate_edge
      - at least 10 ns

@@ -521,10 +521,35 @@ Common-mode loop bench lost its operating point with all blocks drawn
 
 With komra_output and komra_cmfb drawn, the cmloop bench failed its operating point at
 slow_hot_low_rppd. Its own guess for ``lssink`` sat at VCMI less 1.1 V, the level at which the ac
-bench had stalled before. It now guesses VCMI less 1.0 V, as ``benches/nodeset.sp`` does, and
-converges at every corner. At fast_cold its HG operating point still converges only through
-ngspice's transient fallback. The point it reaches was printed and is the expected one (colp and
-ccm at 2.002 V, outp at 1.140 V, vfc at 2.131 V, passgate at 1.511 V), and guesses moved to those
-levels did not make gmin stepping converge. The follower supply's phase margin at fast_cold fell
-from 73.1 to 62.5 degrees with the drawn followers, which meets its row of 60 degrees and misses
-the budget of 63 degrees.
+bench had stalled before, and now sits at VCMI less 1.0 V, as ``benches/nodeset.sp`` has it. The
+crossings run then lost the operating point at six hot crossings (ss_wbw_lv_hot, ss_wbb_lv_hot,
+ff_www_hv_hot, ff_wwb_hv_hot, ff_bbw_lv_hot and ff_bbb_lv_hot), each after 6 to 7 minutes of a
+failing transient operating point. The guess for the pass gate and ``regsink`` was VCMI less
+1.0 V, while they sit one Vsg of the 640 um pass device below VCC, 1.51 V at fast_cold. The bench
+now guesses VCC less 1.1 V there, and every crossing converges. At fast_cold the operating point
+still comes from ngspice's transient fallback. The point it reaches was printed and is the
+expected one (colp and ccm at 2.002 V, outp at 1.140 V, vfc at 2.131 V, passgate at 1.511 V), and
+the loop figures are the same to their printed digits with either guess.
+
+Follower supply phase margin fell with the drawn followers
+-----------------------------------------------------------
+
+The follower supply's phase margin at fast_cold fell from 73.1 to 62.5 degrees with the drawn
+followers, and the crossings run found it below its row of 60 degrees at four ff, 2.625 V, cold
+crossings and at fast_cold with VCMI at 1.90 and 1.95 V, down to 50.3 degrees. It falls as VCMI
+falls, since the pass device then has more Vsd and more gain. Capacitors were added to a copy of
+the extracted netlist of that worst run and the bench run again.
+
+=====================================================  ===============
+Change at fast_cold, VCMI 1.90 V                        Supply margin
+=====================================================  ===============
+None                                                   50.3 deg
+Supply capacitor XCR 20 by 20 um in place of 30 by 30  59.2 deg
+Supply capacitor XCR 42 by 42 um                       41.0 deg
+150 fF from the pass gate to VCC                       50.8 deg
+150 fF from the pass gate to vfc                       75.5 deg
+=====================================================  ===============
+
+The last splits the poles of the loop, the pass gate's and that of vfc, and is kept as XCM, a
+10 by 10 um cmim drawn above the sense devices of komra_output. The least supply margin over the
+crossings is now 75.6 degrees, and every crossing holds it.

@@ -1,6 +1,7 @@
 # KOMRA datasheet plots
 
 import pathlib
+import re
 import shutil
 import sys
 
@@ -261,7 +262,18 @@ def number(text, unit=""):
 
 
 def record_caption(path, target):
-    return f"From {path} (make {target}), the model fitted by the model bench on the four extracted blocks"
+    """Return the caption of a model record's plot, naming the netlists that the record names."""
+    found = re.search(r"which reports\s+'([^']*)'", (ROOT / path).read_text())
+    if not found:
+        raise ValueError(f"{path} names no netlists")
+    netlist = found.group(1)
+    if netlist == "Configured netlists":
+        blocks = "the four extracted blocks"
+    elif netlist.startswith("Schematic of "):
+        blocks = f"the drawn blocks extracted and {netlist[len('Schematic of '):].replace(', ', ' and ')} as schematics"
+    else:
+        raise ValueError(f"{path} names netlists '{netlist}'")
+    return f"From {path} (make {target}), the model fitted by the model bench on {blocks}"
 
 
 def draw_compression(path):
