@@ -52,11 +52,17 @@ ASSEMBLY := $(if $(filter command line,$(origin LAYOUTS)),,layout/komra.py)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# Give each drawing a temporary folder of its own, because the kit's PCell library writes and
+# then deletes a fixed file name there, and drawings that run at once, as the planted faults'
+# builds do, remove it under each other.
 layout:
 	@mkdir -p build/gds
 	@for script in $(LAYOUTS) $(ASSEMBLY); do \
 	  echo "== drawing $$script"; \
-	  klayout -zz -r $$script || exit 1; \
+	  scratch=$$(mktemp -d) || exit 1; \
+	  TMPDIR=$$scratch klayout -zz -r $$script; status=$$?; \
+	  rm -rf $$scratch; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 lvs-klayout: layout

@@ -553,3 +553,12 @@ Supply capacitor XCR 42 by 42 um                       41.0 deg
 The last splits the poles of the loop, the pass gate's and that of vfc, and is kept as XCM, a
 10 by 10 um cmim drawn above the sense devices of komra_output. The least supply margin over the
 crossings is now 75.6 degrees, and every crossing holds it.
+
+Planted fault's build lost a file of the kit
+--------------------------------------------
+
+On a clean clone, ``signoff run signoff/komra.toml`` built the two faults of komra_cmfb at the
+same time, and one build stopped because ``/tmp/via_stack_code_pre.py`` was missing. The kit's
+PCell library writes that file to the temporary folder, imports it and deletes it, so two
+drawings at once remove it under each other. ``make layout`` now gives each drawing a temporary
+folder of its own.
