@@ -189,9 +189,10 @@ Results
 
 The figures below come from one whole ``signoff run signoff/komra.toml``, made by ``make test``
 on a clean clone over the five corners. They are the figures of the results table in the
-README, given here with their sources. In that run komra_core and komra_bias are their extracted
-layouts, and komra_output and komra_cmfb are their schematics with estimated wire loads. This is
-what *extracted* means in the Source column. The Run column names the bench of that run that
+README, given here with their sources. In that run all four blocks are their extracted layouts.
+This is what *extracted* means in the Source column. The HG bandwidth is also judged on the
+extracted assembly, the whole IP with the wires between its blocks, by ``signoff run
+signoff/komra_top.toml``, at 10.28 GHz at slow_hot, its least over the five corners. The Run column names the bench of that run that
 made each figure. The rows from gain_hg to gd_var are those of the specification. The rows
 marked *own* are rows of the project, which add the low range, the follower supply loop, the
 gate edge and two more start-up sequences.
@@ -440,7 +441,7 @@ The Python model in ``komra/model.py`` is a half circuit of the stage in each ra
 bench (``komra/model_bench.py``) fits it at each corner to the devices of the netlists that the
 benches simulate, so that its figures follow the circuit. It runs the whole circuit at its
 operating point, then each pair, follower, clamp and sink device, each resistor, the peaking
-capacitors and the LG switch alone at the voltages of the whole circuit, and fits a hybrid pi to
+and neutralizing capacitors and the LG switch alone at the voltages of the whole circuit, and fits a hybrid pi to
 each transistor group and a pi to each passive group. The wire capacitance comes from the
 extracted netlists. 200 fixed-seed mismatch copies of a pair device, a follower device and a load
 give the spreads for the offset. The model's HG gain at 5 GHz lies within 0.023 dB of the
@@ -448,7 +449,9 @@ transistors at every corner (the model_s21 row). The README compares its other f
 benches.
 
 You can use the model for what CI does not run on the transistors. ``make compression``,
-``make group-delay`` and ``make yield`` write their records to ``doc/records/``.
+``make group-delay`` and ``make yield`` write their records to ``doc/records/``. The records
+below were made before komra_output and komra_cmfb were drawn and before the neutralizing and
+Miller capacitors were added, and were not run again, so they describe that circuit.
 
 .. list-table::
    :header-rows: 1
@@ -776,8 +779,7 @@ Plots
 ``make plots`` draws every picture in ``doc/plots``, which are generated files. It runs
 ``signoff sim signoff/komra.toml ac --corner C --out build/plots/ac_C -j 1`` and the same for
 the noise bench at each of the five corners, three runs at once, and draws one curve a corner.
-In these runs komra_core and komra_bias are their extracted layouts, and komra_output and
-komra_cmfb are their schematics with estimated wire loads. The script checks that each curve
+In these runs all four blocks are their extracted layouts. The script checks that each curve
 gives again the figure that its run printed at 5 GHz or over 1 to 10 GHz. In the run that drew
 these plots every such figure equals the results table to its printed digits. The three plots of
 the Model section come from the tables of the model's records, so run ``make compression``,
@@ -786,32 +788,29 @@ the Model section come from the tables of the model's records, so run ``make com
 .. figure:: plots/gain_hg.png
 
    Transducer gain in the high range from 100 MHz to 100 GHz, with the 14 dB limit at 5 GHz and
-   the 10 GHz bandwidth limit marked. ac bench of ``make plots``, extracted komra_core and
-   komra_bias with schematic komra_output and komra_cmfb.
+   the 10 GHz bandwidth limit marked. ac bench of ``make plots``, the four extracted
+   blocks.
 
 .. figure:: plots/gain_lg.png
 
    Transducer gain in the low range, with the 6 to 9 dB window at 5 GHz and the 10 GHz
    bandwidth limit marked. The window holds at 5 GHz only, so the peak near 25 GHz at fast_cold
-   does not miss it. ac bench of ``make plots``, extracted komra_core and komra_bias with
-   schematic komra_output and komra_cmfb.
+   does not miss it. ac bench of ``make plots``, the four extracted blocks.
 
 .. figure:: plots/s11_hg.png
 
    Differential S11 in the high range from 100 MHz to 30 GHz, with the -7 dB limit over its 1 to
-   10 GHz window shaded. ac bench of ``make plots``, extracted komra_core and komra_bias with
-   schematic komra_output and komra_cmfb.
+   10 GHz window shaded. ac bench of ``make plots``, the four extracted blocks.
 
 .. figure:: plots/s11_lg.png
 
-   Differential S11 in the low range, marked as above. ac bench of ``make plots``, extracted
-   komra_core and komra_bias with schematic komra_output and komra_cmfb.
+   Differential S11 in the low range, marked as above. ac bench of ``make plots``, the four
+   extracted blocks.
 
 .. figure:: plots/noise_figure.png
 
    Noise figure in the high range from 1 to 20 GHz in 0.5 GHz steps, with the 5 dB limit at
-   5 GHz marked. The noise bench's sweep of ``make plots``, extracted komra_core and komra_bias
-   with schematic komra_output and komra_cmfb.
+   5 GHz marked. The noise bench's sweep of ``make plots``, the four extracted blocks.
 
 From 1 to 10 GHz the noise figure stays at or below 3.73 dB at every corner, the most at
 slow_hot_low_rppd and 10 GHz. Above 10 GHz it rises, to 4.86 dB at 20 GHz at slow_hot. The

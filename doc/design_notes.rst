@@ -562,3 +562,12 @@ same time, and one build stopped because ``/tmp/via_stack_code_pre.py`` was miss
 PCell library writes that file to the temporary folder, imports it and deletes it, so two
 drawings at once remove it under each other. ``make layout`` now gives each drawing a temporary
 folder of its own.
+
+Miller capacitor met the assembly's ccm landing
+-----------------------------------------------
+
+The TopMetal1 plate of the follower supply's Miller capacitor came 1.16 um from the pad on which
+the assembly lands ``ccm`` on the followers' track (TM1.b, 1.64 um). The landing moved along the
+track to x = 35 um, which keeps 2 um of TopMetal1 from the plate and 2 um of TopMetal2 from the
+assembly's strap beside it. komra_output passed its own DRC before, so only the assembly's DRC
+showed the clash.

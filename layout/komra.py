@@ -263,8 +263,8 @@ x, y = stack("steer", local(bias, -39.5, -27.95), 1.0, 1.0, "m1", current=STEER_
 to_channel("steer", x, y, 2.0)
 x, y = stack("steer", local(cmfb, 12.75, 16.7), 1.0, 1.0, "m2", current=STEER_CURRENT)
 to_channel("steer", x, y, 2.0)
-# Land ccm at the followers' sense pair and at the loop's input
-x, y = stack("ccm", local(output, 44.0, 33.75), 1.0, 1.0, "m3")
+# Land ccm on the followers' track between the supply strap and the Miller capacitor, and at the loop's input
+x, y = stack("ccm", local(output, 35.0, 33.75), 1.0, 1.0, "m3")
 to_channel("ccm", x, y, 2.0)
 # Join the loop's landing to its input line by a Metal1 neck, since no stack fits on the line
 x, y = stack("ccm", local(cmfb, 0.5, -4.05), 1.0, 1.0, "m1")

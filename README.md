@@ -17,7 +17,7 @@ The signal path is an npn13G2 emitter-coupled pair with rppd collector loads and
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/komra.toml`, made by `make test` in `.ci/run` on a clean clone, over the five corners of `signoff/komra.toml`. These are the four corners of the specification (tt, slow_hot, slow_cold and fast_cold) and slow_hot_low_rppd, the crossing of ss MOS, wcs HBT, bcs rppd and wcs MIM at 2.375 V and 85 C. In that run komra_core and komra_bias are their extracted layouts, and komra_output and komra_cmfb are their schematics, with estimated wire loads on the outputs. The table gives the value at tt and the worst value with its corner.
+The figures below come from one whole `signoff run signoff/komra.toml`, made by `make test` in `.ci/run` on a clean clone, over the five corners of `signoff/komra.toml`. These are the four corners of the specification (tt, slow_hot, slow_cold and fast_cold) and slow_hot_low_rppd, the crossing of ss MOS, wcs HBT, bcs rppd and wcs MIM at 2.375 V and 85 C. In that run all four blocks are their extracted layouts. The table gives the value at tt and the worst value with its corner. The assembled IP, with the wires between its blocks drawn and extracted, judges one row itself, the HG bandwidth, in `signoff run signoff/komra_top.toml` of the same CI run (see the last table row).
 
 | Figure | Limit | At tt | Worst | Corner | Bench |
 |---|---|---|---|---|---|
