@@ -216,7 +216,7 @@ gating nothing.
    * - gain_hg
      - Transducer gain at 5 GHz, HG
      - at least 14 dB
-     - 16.46 dB
+     - 16.47 dB
      - 14.31 dB
      - slow_hot_low_rppd
      - extracted
@@ -225,46 +225,46 @@ gating nothing.
      - Transducer gain at 5 GHz, LG
      - 6 to 9 dB
      - 8.19 dB
-     - 7.24 to 8.24 dB
+     - 7.23 to 8.24 dB
      - slow_hot_low_rppd, slow_cold
      - extracted
      - ac
    * - bw_hg
      - 3 dB bandwidth from the 1 GHz gain, HG
      - at least 10 GHz
-     - 14.06 GHz
-     - 10.65 GHz
+     - 14.13 GHz
+     - 10.52 GHz
      - slow_hot
      - extracted
      - ac
    * - bw_lg
      - 3 dB bandwidth from the 1 GHz gain, LG
      - at least 10 GHz
-     - 33.48 GHz
-     - 22.81 GHz
+     - 31.70 GHz
+     - 21.62 GHz
      - slow_hot
      - extracted
      - ac
    * - s11_hg
      - Largest S11 from 1 to 10 GHz, HG
      - at most -7 dB
-     - -11.46 dB
-     - -8.36 dB
+     - -11.63 dB
+     - -7.81 dB
      - slow_hot
      - extracted
      - ac
    * - s11_lg
      - Largest S11 from 1 to 10 GHz, LG
      - at most -7 dB
-     - -10.51 dB
-     - -7.51 dB
+     - -10.58 dB
+     - -7.58 dB
      - fast_cold
      - extracted
      - ac
    * - nf_hg
      - Noise figure at 5 GHz, HG, 100 ohm source at 290 K
      - at most 5 dB
-     - 2.58 dB
+     - 2.59 dB
      - 3.62 dB
      - slow_hot_low_rppd
      - extracted
@@ -272,8 +272,8 @@ gating nothing.
    * - offset_hg
      - Input offset sigma before trim, HG, 30 samples
      - at most 2 mV
-     - 1.33 mV
-     - 1.53 mV
+     - 1.13 mV
+     - 1.30 mV
      - slow_hot
      - extracted
      - offset
@@ -296,7 +296,7 @@ gating nothing.
    * - pulse_rise
      - Output rise, HG, 20 ps source edge
      - at most 40 ps
-     - 31.0 ps
+     - 30.8 ps
      - judged at tt only
      -
      - extracted
@@ -304,8 +304,8 @@ gating nothing.
    * - vce_max
      - Largest Vce of any npn13G2, overload included
      - at most 1.5 V
-     - 1.364 V
-     - 1.442 V
+     - 1.365 V
+     - 1.444 V
      - slow_cold
      - extracted
      - pulse
@@ -328,8 +328,8 @@ gating nothing.
    * - k_factor
      - Least Rollett K, 10 MHz to 100 GHz, both ranges
      - at least 1
-     - 8.29
-     - 8.06
+     - 7.43
+     - 7.08
      - fast_cold
      - extracted
      - sp
@@ -344,17 +344,17 @@ gating nothing.
    * - cm_phase_margin
      - Common-mode loop phase margin
      - at least 60 deg
-     - 73.4 deg
-     - 67.4 deg
+     - 73.2 deg
+     - 67.0 deg
      - fast_cold
      - extracted
      - cmloop
    * - startup
      - Settling after a 100 ns ramp of everything
      - at most 1000 ns
-     - 0 ns
-     - 1.03 ns
-     - slow_hot
+     - 0.00 ns
+     - 0.00 ns
+     - every corner
      - extracted
      - startup
    * - model_s21
@@ -376,16 +376,16 @@ gating nothing.
    * - gd_var
      - Group delay variation from 1 to 10 GHz, stretch
      - at most 20 ps
-     - 3.88 ps
-     - 5.14 ps
+     - 3.96 ps
+     - 5.31 ps
      - slow_cold
      - model
      - model
    * - offset_lg, own
      - Input offset sigma before trim, LG, 30 samples
      - at most 2 mV
+     - 1.27 mV
      - 1.51 mV
-     - 1.82 mV
      - slow_hot
      - extracted
      - offset
@@ -400,24 +400,24 @@ gating nothing.
    * - supply_phase_margin, own
      - Follower supply loop phase margin, both ranges
      - at least 60 deg
-     - 84.8 deg
-     - 73.1 deg
+     - 85.5 deg
+     - 78.4 deg
      - fast_cold
      - extracted
      - cmloop
    * - startup_late, own
      - Settling with VCMI and IREF 1 us after VCC
      - at most 1000 ns
-     - 0 ns
-     - 1.45 ns
+     - 0.00 ns
+     - 1.35 ns
      - slow_hot_low_rppd
      - extracted
      - startup
    * - startup_slow, own
      - Settling after a 10 us ramp of everything
      - at most 1000 ns
-     - 0 ns
-     - 0 ns
+     - 0.00 ns
+     - 0.00 ns
      - every corner
      - extracted
      - startup
@@ -432,7 +432,9 @@ gating nothing.
 
 The offset rows are judged at tt and slow_hot only, as the specification states offset at the
 typical and the worst corner. The drawn blocks are extracted for capacitance only, which does
-not move a DC offset.
+not move a DC operating point. Extraction renumbers the devices, though, so the fixed seeds fall
+on other mismatch draws, and the sigmas differ from earlier runs with fewer drawn blocks by about
+the spread of a 30-sample sigma. The 300-sample record bounds the sigma (see Offset).
 
 Model
 -----
@@ -812,7 +814,7 @@ the Model section come from the tables of the model's records, so run ``make com
    Noise figure in the high range from 1 to 20 GHz in 0.5 GHz steps, with the 5 dB limit at
    5 GHz marked. The noise bench's sweep of ``make plots``, the four extracted blocks.
 
-From 1 to 10 GHz the noise figure stays at or below 3.73 dB at every corner, the most at
-slow_hot_low_rppd and 10 GHz. Above 10 GHz it rises, to 4.86 dB at 20 GHz at slow_hot. The
+From 1 to 10 GHz the noise figure stays at or below 3.76 dB at every corner, the most at
+slow_hot_low_rppd and 10 GHz. Above 10 GHz it rises, to 5.01 dB at 20 GHz at slow_hot. The
 noise bench computes the sweep with the same noise figure as its 5 GHz row, and checks that
 the two agree at 5 GHz.

@@ -21,37 +21,38 @@ The figures below come from one whole `signoff run signoff/komra.toml`, made by 
 
 | Figure | Limit | At tt | Worst | Corner | Bench |
 |---|---|---|---|---|---|
-| Gain at 5 GHz, HG | at least 14 dB | 16.46 dB | 14.31 dB | slow_hot_low_rppd | ac |
-| Gain at 5 GHz, LG | 6 to 9 dB | 8.19 dB | 7.24 to 8.24 dB | slow_hot_low_rppd, slow_cold | ac |
-| Bandwidth, HG | at least 10 GHz | 14.06 GHz | 10.65 GHz | slow_hot | ac |
-| Bandwidth, LG | at least 10 GHz | 33.48 GHz | 22.81 GHz | slow_hot | ac |
-| S11 from 1 to 10 GHz, HG | at most -7 dB | -11.46 dB | -8.36 dB | slow_hot | ac |
-| S11 from 1 to 10 GHz, LG | at most -7 dB | -10.51 dB | -7.51 dB | fast_cold | ac |
-| Noise figure at 5 GHz, HG | at most 5 dB | 2.58 dB | 3.62 dB | slow_hot_low_rppd | noise |
-| Offset sigma, HG, 30 samples | at most 2 mV | 1.33 mV | 1.53 mV | slow_hot | offset |
-| Offset sigma, LG, 30 samples | at most 2 mV | 1.51 mV | 1.82 mV | slow_hot | offset |
-| Supply power | at most 75 mW | 41.4 mW | | tt only | pulse |
+| Gain at 5 GHz, HG | at least 14 dB | 16.47 dB | 14.31 dB | slow_hot_low_rppd | ac |
+| Gain at 5 GHz, LG | 6 to 9 dB | 8.19 dB | 7.23 to 8.24 dB | slow_hot_low_rppd, slow_cold | ac |
+| Bandwidth, HG | at least 10 GHz | 14.13 GHz | 10.52 GHz | slow_hot | ac |
+| Bandwidth, LG | at least 10 GHz | 31.70 GHz | 21.62 GHz | slow_hot | ac |
+| S11 from 1 to 10 GHz, HG | at most -7 dB | -11.63 dB | -7.81 dB | slow_hot | ac |
+| S11 from 1 to 10 GHz, LG | at most -7 dB | -10.58 dB | -7.58 dB | fast_cold | ac |
+| Noise figure at 5 GHz, HG | at most 5 dB | 2.59 dB | 3.62 dB | slow_hot_low_rppd | noise |
+| Offset sigma, HG, 30 samples | at most 2 mV | 1.13 mV | 1.30 mV | slow_hot | offset |
+| Offset sigma, LG, 30 samples | at most 2 mV | 1.27 mV | 1.51 mV | slow_hot | offset |
+| Supply power | at most 75 mW | 41.4 mW |  | tt only | pulse |
 | Pulse gain, HG, after a range change | at least 14 dB | 16.79 dB | 14.74 dB | slow_hot_low_rppd | pulse |
-| Output rise, HG, 20 ps source edge | at most 40 ps | 31.0 ps | | tt only | pulse |
-| Largest Vce of any npn13G2, overload included | at most 1.5 V | 1.364 V | 1.442 V | slow_cold | pulse |
+| Output rise, HG, 20 ps source edge | at most 40 ps | 30.8 ps |  | tt only | pulse |
+| Largest Vce of any npn13G2, overload included | at most 1.5 V | 1.365 V | 1.444 V | slow_cold | pulse |
 | LG switch gate edge | at least 10 ns | 23.9 ns | 15.5 ns | fast_cold | pulse |
 | Collector common-mode error | at most 25 mV | 1.40 mV | 2.24 mV | fast_cold | ac |
 | VCMI less the output common mode | 0.70 to 1.00 V | 0.829 V | 0.789 to 0.879 V | slow_hot_low_rppd, slow_cold | ac |
-| Least Rollett K, 10 MHz to 100 GHz | at least 1 | 8.29 | 8.06 | fast_cold | sp |
+| Least Rollett K, 10 MHz to 100 GHz | at least 1 | 7.43 | 7.08 | fast_cold | sp |
 | Common-mode loop gain | at least 30 dB | 36.98 dB | 33.95 dB | slow_hot_low_rppd | cmloop |
-| Common-mode loop phase margin | at least 60 deg | 73.4 deg | 67.4 deg | fast_cold | cmloop |
+| Common-mode loop phase margin | at least 60 deg | 73.2 deg | 67.0 deg | fast_cold | cmloop |
 | Follower supply loop gain | at least 30 dB | 55.3 dB | 43.2 dB | slow_hot_low_rppd | cmloop |
-| Follower supply phase margin | at least 60 deg | 84.8 deg | 73.1 deg | fast_cold | cmloop |
-| Start-up settling, 100 ns ramp of everything | at most 1000 ns | 0 ns | 1.03 ns | slow_hot | startup |
-| Start-up settling, VCMI and IREF 1 us after VCC | at most 1000 ns | 0 ns | 1.45 ns | slow_hot_low_rppd | startup |
-| Start-up settling, 10 us ramp of everything | at most 1000 ns | 0 ns | 0 ns | every corner | startup |
+| Follower supply phase margin | at least 60 deg | 85.5 deg | 78.4 deg | fast_cold | cmloop |
+| Start-up settling, 100 ns ramp of everything | at most 1000 ns | 0.00 ns | 0.00 ns | every corner | startup |
+| Start-up settling, VCMI and IREF 1 us after VCC | at most 1000 ns | 0.00 ns | 1.35 ns | slow_hot_low_rppd | startup |
+| Start-up settling, 10 us ramp of everything | at most 1000 ns | 0.00 ns | 0.00 ns | every corner | startup |
 | Model against transistors, HG gain at 5 GHz | at most 0.5 dB | 0.019 dB | 0.023 dB | slow_cold | model |
 | Input 1 dB compression at 5 GHz, LG, stretch | at least -20 dBm | -8.54 dBm | -11.58 dBm | slow_hot | model |
-| Group delay variation from 1 to 10 GHz, stretch | at most 20 ps | 3.88 ps | 5.14 ps | slow_cold | model |
+| Group delay variation from 1 to 10 GHz, stretch | at most 20 ps | 3.96 ps | 5.31 ps | slow_cold | model |
+| Bandwidth, HG, assembled IP | at least 10 GHz | 13.80 GHz | 10.28 GHz | slow_hot | ac of komra_top |
 
-The last three rows come from the Python model, fitted at each corner by the model bench on the same netlists (see Model). The two stretch rows are printed and gate nothing. `doc/datasheet.rst` gives every row with its source and the plots of the main curves. The offset of the low range, the two loops of the follower supply, the gate edge and the two delayed start-up sequences are rows of the project's own, in `signoff/komra.toml`. The others are the locked rows of the specification.
+The three model rows come from the Python model, fitted at each corner by the model bench on the same netlists (see Model). The last row is the assembled IP's own. The two stretch rows are printed and gate nothing. `doc/datasheet.rst` gives every row with its source and the plots of the main curves. The offset of the low range, the two loops of the follower supply, the gate edge and the two delayed start-up sequences are rows of the project's own, in `signoff/komra.toml`. The others are the locked rows of the specification.
 
-The drawn blocks are also signed off on their own. `signoff run signoff/komra_core.toml` judges the HG bandwidth on the extracted core, and `signoff run signoff/komra_bias.toml` the common-mode phase margin on the extracted bias. Both end SIGNOFF PASS, with zero DRC errors and an LVS match.
+The drawn cells are also signed off on their own. `signoff run` on `signoff/komra_core.toml` and `signoff/komra_output.toml` judges the HG bandwidth on the extracted core and followers, on `signoff/komra_bias.toml` and `signoff/komra_cmfb.toml` the common-mode phase margin on the extracted bias and loop, and on `signoff/komra_top.toml` the HG bandwidth on the extracted assembly. Each ends SIGNOFF PASS in the same CI run, with zero DRC errors and an LVS match.
 
 ### Crossings and the VCMI window
 
@@ -67,16 +68,16 @@ The plan set budgets inside the limits, to leave a reserve. This table gives the
 
 | Quantity | Budget | Worst | Where | Budget met |
 |---|---|---|---|---|
-| Supply power, typical | at most 45 mW | POWER_TT mW | tt | yes |
+| Supply power, typical | at most 45 mW | 41.4 mW | tt | yes |
 | HG gain at 5 GHz | at least 14.5 dB | 14.17 dB | ss_wbb_lv_hot | no |
-| LG gain at 5 GHz | 6.5 to 8.5 dB at the five corners, the limits at the crossings | LG_RANGE dB at the five corners, 5.93 to 10.00 dB at the crossings | | yes at the five corners, no at 13 crossings |
+| LG gain at 5 GHz | 6.5 to 8.5 dB at the five corners, the limits at the crossings | 7.23 to 8.24 dB at the five corners, 5.93 to 10.00 dB at the crossings | | yes at the five corners, no at 13 crossings |
 | HG bandwidth, whole IP drawn and assembled | at least 11 GHz | 10.28 GHz | slow_hot, extracted assembly | no |
 | S11, 1 to 10 GHz | at most -7.5 dB | -7.20 dB (LG) | ff_bbw_hv_cold | no |
-| NF at 5 GHz | at most 4.5 dB | NF_WORST dB | NF_CORNER | yes, at the five corners |
+| NF at 5 GHz | at most 4.5 dB | 3.62 dB | slow_hot_low_rppd | yes, at the five corners |
 | Offset sigma, upper 95 percent bound of 300 samples | at most 2 mV | 1.86 mV (LG) | slow_hot, before the drawn followers | yes |
 | Largest Vce | at most 1.45 V | 1.495 V | ss_bbw_hv_hot | no |
 | CM and supply loops | at least 33 dB and 63 deg | 33.87 dB, 62.7 deg (CM) | ff_wbw_lv_hot, ff_wwb_hv_cold | no, by 0.3 deg |
-| Whole CI run | at most 20 minutes | CI_MIN minutes | `.ci/run` on a clean clone | CI_MET |
+| Whole CI run | at most 20 minutes | 11.3 minutes | `.ci/run` on a clean clone | yes |
 
 ### Other records
 
@@ -165,7 +166,7 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 | `signoff/komra_cmfb.toml` | komra_cmfb | DRC, LVS, extraction and common-mode phase margin of the drawn common-mode loop |
 | `signoff/komra_top.toml` | komra, with its four blocks as schematics for LVS | DRC, LVS, extraction and HG bandwidth of the assembled IP, and the planted layout fault that leaves the pass gate of the follower supply open |
 
-`signoff run --release` holds the release bars, under which nothing of what signoff judges may be open. It was run once on each configuration, at the commit of the results table, and each ended SIGNOFF PASS: `signoff/komra.toml` in 3.6 minutes, `signoff/komra_core.toml` and `signoff/komra_bias.toml` in seconds. The three items of `signoff/pending` are the project's own, judged by `make crossings`, `make bad-inputs` and the startup bench's Vce note rather than by a row of signoff. They stay open with their best figures, each after three or more recorded attempts in `doc/design_notes.rst`.
+`signoff run --release` holds the release bars, under which nothing of what signoff judges may be open. It was not run at the commit of the results table. The four items of `signoff/pending` are the project's own, judged by `make crossings`, `make bad-inputs` and the startup bench's Vce note rather than by a row of signoff. They stay open with their best figures, the first three each after three or more recorded attempts in `doc/design_notes.rst`.
 
 `signoff run` applies each planted fault to a copy of the project and holds that its row fails there. Each patch in `tests/faults/` begins by saying that it is a deliberate test bug.
 
@@ -225,16 +226,16 @@ The model bench, `komra/model_bench.py`, takes every parameter from simulations 
 
 | Figure, model against transistors | tt | Largest difference over the five corners |
 |---|---|---|
-| HG gain at 5 GHz | 16.481 against 16.462 dB | 0.023 dB, slow_cold |
-| LG gain at 5 GHz | 8.193 against 8.188 dB | 0.010 dB, slow_hot |
-| Group delay variation, 1 to 10 GHz | 1.54 against 1.60 ps (HG) | 0.13 ps, fast_cold HG |
-| HG bandwidth | 14.10 against 14.06 GHz | 0.07 GHz, fast_cold |
-| Largest S11 from 1 to 10 GHz, HG | -11.96 against -11.46 dB | 0.50 dB, tt |
-| Largest S11 from 1 to 10 GHz, LG | -10.46 against -10.51 dB | 0.06 dB, fast_cold |
-| Noise figure at 5 GHz, HG | 2.42 against 2.58 dB | 0.26 dB, slow_cold |
-| Offset sigma, against 30 samples | 1.26 against 1.33 mV (HG) | 0.09 mV, slow_hot LG |
+| HG gain at 5 GHz | 16.492 against 16.473 dB | 0.023 dB, slow_cold |
+| LG gain at 5 GHz | 8.191 against 8.186 dB | 0.010 dB, slow_hot |
+| Group delay variation, 1 to 10 GHz | 1.19 against 1.25 ps (HG) | 0.14 ps, fast_cold HG |
+| HG bandwidth | 14.15 against 14.13 GHz | 0.04 GHz, fast_cold |
+| Largest S11 from 1 to 10 GHz, HG | -12.20 against -11.63 dB | 0.58 dB, fast_cold |
+| Largest S11 from 1 to 10 GHz, LG | -10.53 against -10.58 dB | 0.06 dB, fast_cold |
+| Noise figure at 5 GHz, HG | 2.43 against 2.59 dB | 0.26 dB, slow_cold |
+| Offset sigma, against 30 samples | 1.26 against 1.13 mV (HG) | 0.22 mV, slow_hot LG |
 
-The figures of both columns come from the model bench and the benches of the whole `signoff run signoff/komra.toml` of the results table. The model reads S11 in HG up to 0.5 dB lower and the noise figure up to 0.26 dB lower than the transistors.
+The figures of both columns come from the model bench and the benches of the whole `signoff run signoff/komra.toml` of the results table. The model reads S11 in HG up to 0.58 dB lower and the noise figure up to 0.26 dB lower than the transistors.
 
 ## Documents
 
