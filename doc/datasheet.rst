@@ -627,7 +627,7 @@ Bad inputs
 
 ``make bad-inputs`` runs a short transient of the whole circuit for each of five faults at the
 five corners, on the schematics of all four blocks. ``doc/records/bad_inputs.txt`` holds the
-record. The faults are VCMI at 0 V, VCMI open, IREF open and HG open for 1 us each, and HG low
+record, made before the neutralizing and Miller capacitors were added and not run again. The faults are VCMI at 0 V, VCMI open, IREF open and HG open for 1 us each, and HG low
 for 60 ns within a 0 dBm burst. Every case recovers, the slowest within 46.4 ns (VCMI at 0 V at
 slow_hot), against the 2000 ns that the record allows. With VCMI at 0 V no npn13G2 sees more
 than 1.434 V. Two runs put more than 1.5 V across one npn13G2.
