@@ -5,6 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+TT_RUNS := $(addprefix tt-,$(BENCHES))
 
 .PHONY: all tt $(TT_RUNS) test unit signoff clean layout lvs-klayout layout-png crossings offset-300 bad-inputs switch-sweep offset-groups wire-current wire-check compression group-delay yield plots touchstone
 
@@ -12,8 +13,6 @@ JOBS ?= $(shell nproc)
 # Each bench runs on one core beside the others, and keeps its whole output in a log, because a
 # pipe into head would hide the exit status of a bench that fails.
 all: tt
-
-TT_RUNS := $(addprefix tt-,$(BENCHES))
 
 tt: layout
 	@mkdir -p build

@@ -43,7 +43,7 @@ ISUP 0 passgate dc 0 ac 0
 .nodeset v(iref)=1.0 v(steerb)=1.0 v(xout.vfc)={vcmi+0.14}
 .nodeset v(ccm)={vcmi} v(xcmfb.out)={vdd-0.8} v(xcmfb.d1)={vdd-0.8} v(otatail)={vcmi-0.95}
 * Guess the pass gate one Vsg of the pass device below VCC, where it sits, since with the drawn
-* followers a guess near VCMI - 1.0 V lost the operating point at four hot crossings.
+* followers a guess near VCMI - 1.0 V lost the operating point at six hot crossings.
 .nodeset v(lssink)={vcmi-1.0} v(regsink)={vdd-1.1} v(passgate)={vdd-1.1}
 .nodeset v(xcore.ep1)={vcmi-0.8} v(xcore.en1)={vcmi-0.8} v(xcore.ep2)={vcmi-0.8} v(xcore.en2)={vcmi-0.8} v(xcore.ep3)={vcmi-0.8} v(xcore.en3)={vcmi-0.8} v(xcore.ep4)={vcmi-0.8} v(xcore.en4)={vcmi-0.8}
 .nodeset v(xcore.ep5)={vcmi-0.8} v(xcore.en5)={vcmi-0.8} v(xcore.ep6)={vcmi-0.8} v(xcore.en6)={vcmi-0.8} v(xcore.ep7)={vcmi-0.8} v(xcore.en7)={vcmi-0.8} v(xcore.ep8)={vcmi-0.8} v(xcore.en8)={vcmi-0.8}

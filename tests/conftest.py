@@ -1,5 +1,6 @@
 # Shared test helpers
 
+import importlib.util
 import os
 import pathlib
 import re
@@ -35,6 +36,16 @@ def printed_figures(result, names=None):
     if names is not None:
         assert sorted(values) == sorted(names)
     return values
+
+
+def load_script(name):
+    """Import a script of scripts/ as a module, with that folder on the path for its shared module."""
+    if str(ROOT / "scripts") not in sys.path:
+        sys.path.insert(0, str(ROOT / "scripts"))
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def kit_root():

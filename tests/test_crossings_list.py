@@ -1,26 +1,15 @@
 # Corner crossings list
 
 import collections
-import importlib.util
 import sys
 import tomllib
 
-from conftest import ROOT
-
-
-def load_script():
-    # Put the scripts folder on the path, where the script finds its shared module
-    if str(ROOT / "scripts") not in sys.path:
-        sys.path.insert(0, str(ROOT / "scripts"))
-    spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts/crossings.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from conftest import ROOT, load_script
 
 
 def test_every_crossing_once():
     print("checking the 64 crossings and the 20 VCMI points")
-    corners = load_script().crossings()
+    corners = load_script("crossings").crossings()
     names = [corner["name"] for corner in corners]
     assert len(corners) == 84 and len(set(names)) == 84
     crossed = {(c["process"], c["hbt"], c["res"], c["cap"], c["vdd"], c["temp"]) for c in corners[:64]}
@@ -34,7 +23,7 @@ def test_every_crossing_once():
 def test_vcmi_points_at_the_specified_corners():
     with open(ROOT / "signoff/komra.limits.toml", "rb") as handle:
         specified = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-    ends = load_script().crossings()[64:]
+    ends = load_script("crossings").crossings()[64:]
     count = collections.Counter(corner["name"].rsplit("_", 1)[0] for corner in ends)
     assert count == {name: 4 for name in specified}
     for corner in ends:
@@ -48,7 +37,7 @@ def test_vcmi_points_at_the_specified_corners():
 
 def window_case(missed):
     """Return the crossings and one result a run, with a miss at each named crossing."""
-    script = load_script()
+    script = load_script("crossings")
     corners = script.crossings()
     results = []
     for corner in corners[64:]:

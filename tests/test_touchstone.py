@@ -1,28 +1,17 @@
 # Touchstone files
 
-import importlib.util
-import sys
 
 import numpy as np
 import pytest
 import skrf
 
-from conftest import ROOT
+from conftest import load_script
 from test_sparam import amplifier, write_wrdata
-
-
-def load_script():
-    if str(ROOT / "scripts") not in sys.path:
-        sys.path.insert(0, str(ROOT / "scripts"))
-    spec = importlib.util.spec_from_file_location("touchstone", ROOT / "scripts/touchstone.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_known_amplifier_round_trip(tmp_path):
     print("writing a known amplifier as Touchstone and reading it back")
-    touchstone = load_script()
+    touchstone = load_script("touchstone")
     known = amplifier(1e-3, frequencies=(1e9, 5e9, 10e9, 20e9))
     write_wrdata(tmp_path / "sp_hg.txt", known)
     touchstone.write_touchstone(tmp_path / "sp_hg.txt", tmp_path / "komra_hg_tt.s4p", "known amplifier")
@@ -38,13 +27,13 @@ def test_known_amplifier_round_trip(tmp_path):
 
 
 def test_missing_data_fails(tmp_path):
-    touchstone = load_script()
+    touchstone = load_script("touchstone")
     with pytest.raises(OSError):
         touchstone.write_touchstone(tmp_path / "sp_hg.txt", tmp_path / "komra_hg_tt.s4p", "missing")
 
 
 def test_garbled_data_fails(tmp_path):
-    touchstone = load_script()
+    touchstone = load_script("touchstone")
     (tmp_path / "sp_hg.txt").write_text("frequency S_1_1\n1e9 nonsense\n")
     with pytest.raises(ValueError):
         touchstone.write_touchstone(tmp_path / "sp_hg.txt", tmp_path / "komra_hg_tt.s4p", "garbled")
