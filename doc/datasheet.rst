@@ -118,17 +118,21 @@ Operating conditions
 Use
 ---
 
-You apply VCC, VCMI and IREF and drive INP and INN from a source whose common mode is VCMI.
-The circuit needs no power-up sequence. Drive HG to VCC for the high range and to 0 V for the
-low range. A range change moves the gate of the LG switch slowly on purpose, because a fast edge
-kicks the collector common mode. The gate_edge row below gives the edge. The pulse bench judges
-each range 1 us after its range change, so allow that long before you rely on the new gain.
+You apply VCC, VCMI and IREF and drive INP and INN from a source whose common mode is VCMI. The
+circuit needs no power-up sequence when VCC, VCMI and IREF ramp together in 100 ns or longer. A
+10 ns ramp puts more than 1.5 V across the follower supply sink of the bias at fast_cold. Drive
+HG to VCC for the high range and to 0 V for the low range. A range change moves the gate of the
+LG switch slowly on purpose, because a fast edge kicks the collector common mode. The gate_edge
+row below gives the edge. The pulse bench judges each range 1 us after its range change, so
+allow that long before you rely on the new gain. A 0 dBm burst at 5 GHz, starting from idle,
+puts more than 1.5 V across an output follower at slow_cold in the high range.
 
 To place the IP in a schematic, use the xschem symbol ``circuit/komra.sym``, whose pins follow
 the port order of komra and which includes the block files into your netlist. For system
 simulation, ``make touchstone`` writes a 4-port Touchstone file of each range at each corner to
 ``build/touchstone``, with ports INP, INN, OUTP and OUTN at 50 ohm each and the outputs loaded
-as in the benches.
+as in the benches. Sdd21 of these files reads below the gain rows, because the 50 ohm output
+ports load the outputs too.
 
 Corners
 -------
@@ -136,6 +140,10 @@ Corners
 Every row is judged at the five corners of the sign-off configuration. The first four are those
 of the specification. The fifth, slow_hot_low_rppd, is the crossing where the HG gain of the
 first circuit missed its row.
+
+Gain is 2 Vod / Vs, the differential output voltage across the stated loads over the
+open-circuit differential voltage of the 100 ohm source. It is a voltage gain, not a power gain,
+and not the gain between the input pins.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +222,7 @@ gating nothing.
      - Source
      - Run
    * - gain_hg
-     - Transducer gain at 5 GHz, HG
+     - Gain at 5 GHz, HG
      - at least 14 dB
      - 16.47 dB
      - 14.31 dB
@@ -222,7 +230,7 @@ gating nothing.
      - extracted
      - ac
    * - gain_lg
-     - Transducer gain at 5 GHz, LG
+     - Gain at 5 GHz, LG
      - 6 to 9 dB
      - 8.19 dB
      - 7.23 to 8.24 dB
@@ -302,7 +310,7 @@ gating nothing.
      - extracted
      - pulse
    * - vce_max
-     - Largest Vce of any npn13G2, overload included
+     - Largest Vce of any npn13G2, with a 0 dBm burst of five cycles at 1 GHz
      - at most 1.5 V
      - 1.365 V
      - 1.444 V
@@ -342,7 +350,9 @@ gating nothing.
      - extracted
      - cmloop
    * - cm_phase_margin
-     - Common-mode loop phase margin
+     - Common-mode loop phase margin, judged on the four extracted blocks without the wires
+       between them. The assembled IP's margin is lower, close to the 60 deg limit at fast_cold
+       in HG.
      - at least 60 deg
      - 73.2 deg
      - 67.0 deg
@@ -507,7 +517,7 @@ times the 2 mV limit.
 
 .. figure:: plots/compression.png
 
-   Transducer gain at 5 GHz against available input power, model lines at every corner and
+   Gain at 5 GHz against available input power, model lines at every corner and
    transistor transients as points. ``make compression``, model fitted on extracted komra_core
    and komra_bias with schematic komra_output and komra_cmfb.
 
@@ -536,8 +546,12 @@ Every row of the three benches holds at the five corners from VCMI 1.95 to 2.00 
 the VCMI window of the operating conditions. At 2.05 V the HG gain is 13.77 dB at
 slow_hot_low_rppd, and at 1.90 V the LG gain is 9.15 dB at slow_cold. The LG gain leaves its
 window at 13 crossings. Twelve of them are ss MOS at 2.625 V, where the gain is too high, and
-one is ff_wbb_lv_hot, where it is too low. These stand in ``signoff/pending``. Every other row
-holds at every crossing.
+one is ff_wbb_lv_hot, where it is too low. These stand in ``signoff/pending``. On the four
+extracted blocks every other row holds at every crossing. The assembled IP has its HG bandwidth
+below 10 GHz at ss_wwb_lv_hot and ff_wwb_lv_hot, and its common-mode phase margin in HG below
+60 deg at ff_bwb_hv_cold, ff_wwb_hv_cold, ss_bwb_hv_cold, ss_wwb_hv_cold and ff_bww_hv_cold.
+``make crossings`` does not run the assembled IP, and these two misses stand in
+``signoff/pending`` too.
 
 Every one of the 252 runs of that record gave its figures. The table gives the worst figure of
 each row over the 64 crossings and the corners of the specification at VCMI 1.95 V. A crossing
@@ -551,7 +565,7 @@ a VCMI suffix has VCMI at that value.
 
    * - Row
      - Limit
-     - Worst over the crossings
+     - Worst over the crossings, four extracted blocks
      - Where
    * - gain_hg
      - at least 14 dB
@@ -789,13 +803,13 @@ the Model section come from the tables of the model's records, so run ``make com
 
 .. figure:: plots/gain_hg.png
 
-   Transducer gain in the high range from 100 MHz to 100 GHz, with the 14 dB limit at 5 GHz and
+   Gain in the high range from 100 MHz to 100 GHz, with the 14 dB limit at 5 GHz and
    the 10 GHz bandwidth limit marked. ac bench of ``make plots``, the four extracted
    blocks.
 
 .. figure:: plots/gain_lg.png
 
-   Transducer gain in the low range, with the 6 to 9 dB window at 5 GHz and the 10 GHz
+   Gain in the low range, with the 6 to 9 dB window at 5 GHz and the 10 GHz
    bandwidth limit marked. The window holds at 5 GHz only, so the peak near 25 GHz at fast_cold
    does not miss it. ac bench of ``make plots``, the four extracted blocks.
 

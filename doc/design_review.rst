@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before the circuit was designed, and a second review added two cases
-(C1 and C2). A review of the first circuit at the crossings of the corners added R11 to R26,
-and a review of the signed-off specification, ahead of the drawn IP, the third gain range and
-the offset-cancellation loop, added R27 to R38. This table keeps each failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. Figures come from
-the whole ``signoff run`` of the README's results table, with all four blocks extracted, unless
-a record in ``doc/records/`` is named. Figures of R1 to R26 were taken when only komra_core and
-komra_bias were drawn. What is still missed stands in ``signoff/pending``.
+The plan was reviewed before the circuit was designed, and a second review added two cases (C1
+and C2). A review of the first circuit at the crossings of the corners added R11 to R26, and a
+review of the signed-off specification, ahead of the drawn IP, the third gain range and the
+offset-cancellation loop, added R27 to R38. A review of the documents of the assembled IP added
+R39. This table keeps each failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. Figures come from the whole ``signoff run`` of the README's results
+table, with all four blocks extracted, unless a record in ``doc/records/`` is named. Figures of
+R1 to R26 were taken when only komra_core and komra_bias were drawn. What is still missed stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +297,9 @@ komra_bias were drawn. What is still missed stands in ``signoff/pending``.
      - serious
      - The VCMI runs cover the five corners, and the stated window follows them.
      - ``make crossings`` at VCMI 2.05 V at slow_hot_low_rppd.
+   * - R39
+     - The crossing figures come from the four blocks without the wires between them. The
+       assembled IP misses bw_hg and cm_phase_margin at seven crossings.
+     - serious
+     - Listed in ``signoff/pending`` and stated in the documents.
+     - none in ``make``.

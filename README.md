@@ -19,6 +19,8 @@ The signal path is an npn13G2 emitter-coupled pair with rppd collector loads and
 
 The figures below come from one whole `signoff run signoff/komra.toml`, made by `make test` in `.ci/run` on a clean clone, over the five corners of `signoff/komra.toml`. These are the four corners of the specification (tt, slow_hot, slow_cold and fast_cold) and slow_hot_low_rppd, the crossing of ss MOS, wcs HBT, bcs rppd and wcs MIM at 2.375 V and 85 C. In that run all four blocks are their extracted layouts. The table gives the value at tt and the worst value with its corner. The assembled IP, with the wires between its blocks drawn and extracted, judges one row itself, the HG bandwidth, in `signoff run signoff/komra_top.toml` of the same CI run (see the last table row).
 
+Gain is 2 Vod / Vs, the differential output voltage across the stated loads over the open-circuit differential voltage of the 100 ohm source. It is a voltage gain, not a power gain, and not the gain between the input pins.
+
 | Figure | Limit | At tt | Worst | Corner | Bench |
 |---|---|---|---|---|---|
 | Gain at 5 GHz, HG | at least 14 dB | 16.47 dB | 14.31 dB | slow_hot_low_rppd | ac |
@@ -33,13 +35,13 @@ The figures below come from one whole `signoff run signoff/komra.toml`, made by 
 | Supply power | at most 75 mW | 41.4 mW |  | tt only | pulse |
 | Pulse gain, HG, after a range change | at least 14 dB | 16.79 dB | 14.74 dB | slow_hot_low_rppd | pulse |
 | Output rise, HG, 20 ps source edge | at most 40 ps | 30.8 ps |  | tt only | pulse |
-| Largest Vce of any npn13G2, overload included | at most 1.5 V | 1.365 V | 1.444 V | slow_cold | pulse |
+| Largest Vce of any npn13G2, with a 0 dBm burst of five cycles at 1 GHz | at most 1.5 V | 1.365 V | 1.444 V | slow_cold | pulse |
 | LG switch gate edge | at least 10 ns | 23.9 ns | 15.5 ns | fast_cold | pulse |
 | Collector common-mode error | at most 25 mV | 1.40 mV | 2.24 mV | fast_cold | ac |
 | VCMI less the output common mode | 0.70 to 1.00 V | 0.829 V | 0.789 to 0.879 V | slow_hot_low_rppd, slow_cold | ac |
 | Least Rollett K, 10 MHz to 100 GHz | at least 1 | 7.43 | 7.08 | fast_cold | sp |
 | Common-mode loop gain | at least 30 dB | 36.98 dB | 33.95 dB | slow_hot_low_rppd | cmloop |
-| Common-mode loop phase margin | at least 60 deg | 73.2 deg | 67.0 deg | fast_cold | cmloop |
+| Common-mode loop phase margin, judged on the four extracted blocks without the wires between them. The assembled IP's margin is lower, close to the 60 deg limit at fast_cold in HG | at least 60 deg | 73.2 deg | 67.0 deg | fast_cold | cmloop |
 | Follower supply loop gain | at least 30 dB | 55.3 dB | 43.2 dB | slow_hot_low_rppd | cmloop |
 | Follower supply phase margin | at least 60 deg | 85.5 deg | 78.4 deg | fast_cold | cmloop |
 | Start-up settling, 100 ns ramp of everything | at most 1000 ns | 0.00 ns | 0.00 ns | every corner | startup |
@@ -58,7 +60,7 @@ The drawn cells are also signed off on their own. `signoff run` on `signoff/komr
 
 `make crossings` runs the ac, cmloop and pulse benches at the 64 crossings of the MOS, HBT, rppd and MIM corners, the two supply ends and the two temperature ends, and at VCMI 1.90, 1.95, 2.05 and 2.10 V at the five corners. `doc/records/crossings.txt` holds every figure of its last run, on the four extracted blocks, and every one of its 252 runs gave its figures. In that run the ac and cmloop benches ran on the present circuit, and the pulse runs were read back from an earlier run of the same command on the circuit without the Miller capacitor of the follower supply (`--reuse pulse`, 50 minutes of runs). The record's header says so.
 
-Over the 64 crossings, LG gain leaves its window at 13 crossings (5.93 to 10.00 dB), twelve of them high at ss MOS and 2.625 V and one low at ff_wbb_lv_hot. These stand in `signoff/pending`, and `doc/design_notes.rst` records the four LG cures tried. Every other row holds at every crossing. The HG bandwidth is 10.10 GHz at worst, at ss_wwb_lv_hot.
+Over the 64 crossings, LG gain leaves its window at 13 crossings (5.93 to 10.00 dB), twelve of them high at ss MOS and 2.625 V and one low at ff_wbb_lv_hot. These stand in `signoff/pending`, and `doc/design_notes.rst` records the four LG cures tried. On the four extracted blocks every other row holds at every crossing. On the blocks the HG bandwidth is 10.10 GHz at worst, at ss_wwb_lv_hot. The assembled IP has its HG bandwidth below 10 GHz at ss_wwb_lv_hot and ff_wwb_lv_hot, and its common-mode phase margin in HG below 60 deg at ff_bwb_hv_cold, ff_wwb_hv_cold, ss_bwb_hv_cold, ss_wwb_hv_cold and ff_bww_hv_cold. `make crossings` does not run the assembled IP, and these two misses stand in `signoff/pending`.
 
 Every row of the three benches holds at the five corners from VCMI 1.95 to 2.00 V, which is the VCMI window. At 2.05 V the HG gain is 13.77 dB at slow_hot_low_rppd, and at 1.90 V the LG gain is 9.15 dB at slow_cold. At 2.10 V seven rows miss at slow_hot and slow_hot_low_rppd, among them the follower supply's loop gain at 19.1 dB, since its pass device keeps only about 0.135 V across it. The window's top is set by the collector headroom VCC less VCMI at 2.375 V and 85 C. The 2.05 V point held at the four corners of the specification, so the window is narrower than the earlier 1.95 to 2.05 V only by the fifth corner. `signoff/pending` lists the window against its goal of 1.90 to 2.05 V.
 
@@ -108,15 +110,17 @@ The records of `make offset-300`, `make bad-inputs`, `make switch-sweep`, `make 
 
 A range change moves the switch gate in 15 to 36 ns over the corners. The pulse bench measures each range 1 us after its range change.
 
+A 0 dBm burst at 5 GHz, starting from idle, puts more than 1.5 V across an output follower at slow_cold in the high range.
+
 ## Views
 
 `circuit/komra.sym` is an xschem symbol of the top level with its nine pins in the port order of `komra`. Place it in your receiver's schematic with `circuit/` on `XSCHEM_LIBRARY_PATH`. The symbol is not expanded into a schematic. It includes the five block files of `circuit/` into your netlist, so that your simulation uses the same subcircuits as the benches. `tests/test_symbol.py` netlists it with xschem and checks the pin order.
 
-`make touchstone` runs the sp bench at the five corners and writes `build/touchstone/komra_RANGE_CORNER.s4p`, a 4-port Touchstone file of each range at each corner from 10 MHz to 100 GHz. Ports 1 to 4 are INP, INN, OUTP and OUTN, each 50 ohm, with the outputs loaded by 1 kohm and 100 fF as in the benches. Each file's comment names the netlists of its run. Read them in any RF simulator, or with scikit-rf, whose `Network.se2gmm(p=2)` gives the differential Sdd in this port order. The files are simulation output, so they are written under `build/` and never committed.
+`make touchstone` runs the sp bench at the five corners and writes `build/touchstone/komra_RANGE_CORNER.s4p`, a 4-port Touchstone file of each range at each corner from 10 MHz to 100 GHz. Ports 1 to 4 are INP, INN, OUTP and OUTN, each 50 ohm, with the outputs loaded by 1 kohm and 100 fF as in the benches. Each file's comment names the netlists of its run. Read them in any RF simulator, or with scikit-rf, whose `Network.se2gmm(p=2)` gives the differential Sdd in this port order. Sdd21 of these files reads below the gain rows, because the 50 ohm output ports load the outputs too. The files are simulation output, so they are written under `build/` and never committed.
 
 ## Start-up
 
-The circuit starts without a sequence. The startup bench runs three sequences in both ranges. The first ramps VCC, VCMI and IREF together in 100 ns. The second ramps VCC in 100 ns and brings VCMI and IREF 1 us later. The third ramps everything together in 10 us. Each is timed from the end of its last ramp until the collector common mode stays within 25 mV of VCMI. While VCC is up and VCMI and IREF are still absent, the input pair carries no current and sees up to 1.97 V between collector and emitter at tt and 2.08 V at fast_cold, and the OTA tail sink up to 1.64 V as VCMI ramps. `signoff/pending` lists this with the three cures tried, which `doc/design_notes.rst` records.
+The circuit needs no power-up sequence when VCC, VCMI and IREF ramp together in 100 ns or longer. A 10 ns ramp puts more than 1.5 V across the follower supply sink of the bias at fast_cold. The startup bench runs three sequences in both ranges. The first ramps VCC, VCMI and IREF together in 100 ns. The second ramps VCC in 100 ns and brings VCMI and IREF 1 us later. The third ramps everything together in 10 us. Each is timed from the end of its last ramp until the collector common mode stays within 25 mV of VCMI. While VCC is up and VCMI and IREF are still absent, the input pair carries no current and sees up to 1.97 V between collector and emitter at tt and 2.08 V at fast_cold, and the OTA tail sink up to 1.64 V as VCMI ramps. `signoff/pending` lists this with the three cures tried, which `doc/design_notes.rst` records.
 
 ## Blocks
 
@@ -166,7 +170,7 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 | `signoff/komra_cmfb.toml` | komra_cmfb | DRC, LVS, extraction and common-mode phase margin of the drawn common-mode loop |
 | `signoff/komra_top.toml` | komra, with its four blocks as schematics for LVS | DRC, LVS, extraction and HG bandwidth of the assembled IP, and the planted layout fault that leaves the pass gate of the follower supply open |
 
-`signoff run --release` holds the release bars, under which nothing of what signoff judges may be open. It was not run at the commit of the results table. The four items of `signoff/pending` are the project's own, judged by `make crossings`, `make bad-inputs` and the startup bench's Vce note rather than by a row of signoff. They stay open with their best figures, the first three each after three or more recorded attempts in `doc/design_notes.rst`.
+`signoff run --release` holds the release bars, under which nothing of what signoff judges may be open. It was not run at the commit of the results table. The six items of `signoff/pending` are the project's own, judged by `make crossings`, `make bad-inputs`, the startup bench's Vce note and runs of the extracted assembly at the crossings, rather than by a row of signoff. No make command repeats the runs of the assembly. The first three items stay open with their best figures, each after three or more recorded attempts in `doc/design_notes.rst`. The two misses of the assembled IP at the crossings are listed without a cure, as the specification's crossing rule allows.
 
 `signoff run` applies each planted fault to a copy of the project and holds that its row fails there. Each patch in `tests/faults/` begins by saying that it is a deliberate test bug.
 
@@ -220,7 +224,7 @@ Every bench that starts from an operating point includes `benches/nodeset.sp`, w
 
 ## Model
 
-`komra/model.py` models one half of the stage in each range, at small and at large signal. At small signal it is a nodal half circuit from the input pin to the output pin: the pair and the followers as hybrid pi (gm, rpi, Cpi, Cmu, rb, re, ro and the collector-substrate capacitance), the emitter resistors with their peaking capacitors, the loads, the HG feedback, the LG legs with the switch's on-resistance or off capacitance, the loading of the sense resistors, clamps and sinks, and the wire capacitance of the netlists, with each capacitance between the two sides folded onto one half. scikit-rf turns the half circuit into a two-port, loads it with 1 kohm in parallel with 100 fF, and gives the transducer gain, S11 and group delay. The noise figure sums the thermal and shot noise of every part at the output. At large signal it solves both sides at DC, with exponential pair, follower and clamp devices, for each point of a 5 GHz sine, and scales the fundamental by the small-signal gain at 5 GHz. The offset comes from the DC solve's sensitivity to a shift in each pair and follower base and each load.
+`komra/model.py` models one half of the stage in each range, at small and at large signal. At small signal it is a nodal half circuit from the input pin to the output pin: the pair and the followers as hybrid pi (gm, rpi, Cpi, Cmu, rb, re, ro and the collector-substrate capacitance), the emitter resistors with their peaking capacitors, the loads, the HG feedback, the LG legs with the switch's on-resistance or off capacitance, the loading of the sense resistors, clamps and sinks, and the wire capacitance of the netlists, with each capacitance between the two sides folded onto one half. scikit-rf turns the half circuit into a two-port, loads it with 1 kohm in parallel with 100 fF, and gives the gain, S11 and group delay. The noise figure sums the thermal and shot noise of every part at the output. At large signal it solves both sides at DC, with exponential pair, follower and clamp devices, for each point of a 5 GHz sine, and scales the fundamental by the small-signal gain at 5 GHz. The offset comes from the DC solve's sensitivity to a shift in each pair and follower base and each load.
 
 The model bench, `komra/model_bench.py`, takes every parameter from simulations at the corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so a change in a block moves the model. It runs the whole circuit at its operating point in both ranges, places each kit device of the leaf blocks by the nets it joins, and then simulates each device alone, its terminals held at the voltages of the whole circuit, exciting one terminal at a time from 100 MHz to 100 GHz. It fits the hybrid pi from 1 GHz up, with gm from each device's operating point, and reads the wire capacitors from the netlist. 200 fixed-seed mismatch copies of a pair device, a follower device and a load give the spreads of the offset. The bench also runs the whole circuit at 5 GHz in HG for `s21_err_db`, writes the fitted parameters to `model.json` in its run folder, and exits non-zero when any simulation or fit fails. `tests/test_model.py` holds its known-answer tests.
 
