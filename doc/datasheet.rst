@@ -125,7 +125,9 @@ HG to VCC for the high range and to 0 V for the low range. A range change moves 
 LG switch slowly on purpose, because a fast edge kicks the collector common mode. The gate_edge
 row below gives the edge. The pulse bench judges each range 1 us after its range change, so
 allow that long before you rely on the new gain. A 0 dBm burst at 5 GHz, starting from idle,
-puts more than 1.5 V across an output follower at slow_cold in the high range.
+puts more than 1.5 V across an output follower at slow_cold in the high range. The 10 ns ramp
+and the 5 GHz burst were run as transients of the extracted assembly, which no bench of the
+project runs.
 
 To place the IP in a schematic, use the xschem symbol ``circuit/komra.sym``, whose pins follow
 the port order of komra and which includes the block files into your netlist. For system
@@ -548,10 +550,10 @@ slow_hot_low_rppd, and at 1.90 V the LG gain is 9.15 dB at slow_cold. The LG gai
 window at 13 crossings. Twelve of them are ss MOS at 2.625 V, where the gain is too high, and
 one is ff_wbb_lv_hot, where it is too low. These stand in ``signoff/pending``. On the four
 extracted blocks every other row holds at every crossing. The assembled IP has its HG bandwidth
-below 10 GHz at ss_wwb_lv_hot and ff_wwb_lv_hot, and its common-mode phase margin in HG below
-60 deg at ff_bwb_hv_cold, ff_wwb_hv_cold, ss_bwb_hv_cold, ss_wwb_hv_cold and ff_bww_hv_cold.
-``make crossings`` does not run the assembled IP, and these two misses stand in
-``signoff/pending`` too.
+below 10 GHz at ss_wwb_lv_hot and ff_wwb_lv_hot, and its common-mode phase margin in HG below 60
+deg at ff_bwb_hv_cold, ff_wwb_hv_cold, ss_bwb_hv_cold, ss_wwb_hv_cold and ff_bww_hv_cold. These
+come from ac and loop runs of the extracted assembly, which ``make crossings`` does not run, and
+the two misses stand in ``signoff/pending`` too.
 
 Every one of the 252 runs of that record gave its figures. The table gives the worst figure of
 each row over the 64 crossings and the corners of the specification at VCMI 1.95 V. A crossing

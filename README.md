@@ -60,7 +60,7 @@ The drawn cells are also signed off on their own. `signoff run` on `signoff/komr
 
 `make crossings` runs the ac, cmloop and pulse benches at the 64 crossings of the MOS, HBT, rppd and MIM corners, the two supply ends and the two temperature ends, and at VCMI 1.90, 1.95, 2.05 and 2.10 V at the five corners. `doc/records/crossings.txt` holds every figure of its last run, on the four extracted blocks, and every one of its 252 runs gave its figures. In that run the ac and cmloop benches ran on the present circuit, and the pulse runs were read back from an earlier run of the same command on the circuit without the Miller capacitor of the follower supply (`--reuse pulse`, 50 minutes of runs). The record's header says so.
 
-Over the 64 crossings, LG gain leaves its window at 13 crossings (5.93 to 10.00 dB), twelve of them high at ss MOS and 2.625 V and one low at ff_wbb_lv_hot. These stand in `signoff/pending`, and `doc/design_notes.rst` records the four LG cures tried. On the four extracted blocks every other row holds at every crossing. On the blocks the HG bandwidth is 10.10 GHz at worst, at ss_wwb_lv_hot. The assembled IP has its HG bandwidth below 10 GHz at ss_wwb_lv_hot and ff_wwb_lv_hot, and its common-mode phase margin in HG below 60 deg at ff_bwb_hv_cold, ff_wwb_hv_cold, ss_bwb_hv_cold, ss_wwb_hv_cold and ff_bww_hv_cold. `make crossings` does not run the assembled IP, and these two misses stand in `signoff/pending`.
+Over the 64 crossings, LG gain leaves its window at 13 crossings (5.93 to 10.00 dB), twelve of them high at ss MOS and 2.625 V and one low at ff_wbb_lv_hot. These stand in `signoff/pending`, and `doc/design_notes.rst` records the four LG cures tried. On the four extracted blocks every other row holds at every crossing. On the blocks the HG bandwidth is 10.10 GHz at worst, at ss_wwb_lv_hot. The assembled IP has its HG bandwidth below 10 GHz at ss_wwb_lv_hot and ff_wwb_lv_hot, and its common-mode phase margin in HG below 60 deg at ff_bwb_hv_cold, ff_wwb_hv_cold, ss_bwb_hv_cold, ss_wwb_hv_cold and ff_bww_hv_cold. These come from ac and loop runs of the extracted assembly, which `make crossings` does not run, and the two misses stand in `signoff/pending`.
 
 Every row of the three benches holds at the five corners from VCMI 1.95 to 2.00 V, which is the VCMI window. At 2.05 V the HG gain is 13.77 dB at slow_hot_low_rppd, and at 1.90 V the LG gain is 9.15 dB at slow_cold. At 2.10 V seven rows miss at slow_hot and slow_hot_low_rppd, among them the follower supply's loop gain at 19.1 dB, since its pass device keeps only about 0.135 V across it. The window's top is set by the collector headroom VCC less VCMI at 2.375 V and 85 C. The 2.05 V point held at the four corners of the specification, so the window is narrower than the earlier 1.95 to 2.05 V only by the fifth corner. `signoff/pending` lists the window against its goal of 1.90 to 2.05 V.
 
@@ -110,7 +110,7 @@ The records of `make offset-300`, `make bad-inputs`, `make switch-sweep`, `make 
 
 A range change moves the switch gate in 15 to 36 ns over the corners. The pulse bench measures each range 1 us after its range change.
 
-A 0 dBm burst at 5 GHz, starting from idle, puts more than 1.5 V across an output follower at slow_cold in the high range.
+A 0 dBm burst at 5 GHz, starting from idle, puts more than 1.5 V across an output follower at slow_cold in the high range. This comes from a transient of the extracted assembly that no bench of the project runs.
 
 ## Views
 
@@ -120,7 +120,7 @@ A 0 dBm burst at 5 GHz, starting from idle, puts more than 1.5 V across an outpu
 
 ## Start-up
 
-The circuit needs no power-up sequence when VCC, VCMI and IREF ramp together in 100 ns or longer. A 10 ns ramp puts more than 1.5 V across the follower supply sink of the bias at fast_cold. The startup bench runs three sequences in both ranges. The first ramps VCC, VCMI and IREF together in 100 ns. The second ramps VCC in 100 ns and brings VCMI and IREF 1 us later. The third ramps everything together in 10 us. Each is timed from the end of its last ramp until the collector common mode stays within 25 mV of VCMI. While VCC is up and VCMI and IREF are still absent, the input pair carries no current and sees up to 1.97 V between collector and emitter at tt and 2.08 V at fast_cold, and the OTA tail sink up to 1.64 V as VCMI ramps. `signoff/pending` lists this with the three cures tried, which `doc/design_notes.rst` records.
+The circuit needs no power-up sequence when VCC, VCMI and IREF ramp together in 100 ns or longer. A 10 ns ramp puts more than 1.5 V across the follower supply sink of the bias at fast_cold, in a transient of the extracted assembly that no bench of the project runs. The startup bench runs three sequences in both ranges. The first ramps VCC, VCMI and IREF together in 100 ns. The second ramps VCC in 100 ns and brings VCMI and IREF 1 us later. The third ramps everything together in 10 us. Each is timed from the end of its last ramp until the collector common mode stays within 25 mV of VCMI. While VCC is up and VCMI and IREF are still absent, the input pair carries no current and sees up to 1.97 V between collector and emitter at tt and 2.08 V at fast_cold, and the OTA tail sink up to 1.64 V as VCMI ramps. `signoff/pending` lists this with the three cures tried, which `doc/design_notes.rst` records.
 
 ## Blocks
 
@@ -170,7 +170,7 @@ Run the tests with `make test`. This runs the known-answer tests of the measurem
 | `signoff/komra_cmfb.toml` | komra_cmfb | DRC, LVS, extraction and common-mode phase margin of the drawn common-mode loop |
 | `signoff/komra_top.toml` | komra, with its four blocks as schematics for LVS | DRC, LVS, extraction and HG bandwidth of the assembled IP, and the planted layout fault that leaves the pass gate of the follower supply open |
 
-`signoff run --release` holds the release bars, under which nothing of what signoff judges may be open. It was not run at the commit of the results table. The six items of `signoff/pending` are the project's own, judged by `make crossings`, `make bad-inputs`, the startup bench's Vce note and runs of the extracted assembly at the crossings, rather than by a row of signoff. No make command repeats the runs of the assembly. The first three items stay open with their best figures, each after three or more recorded attempts in `doc/design_notes.rst`. The two misses of the assembled IP at the crossings are listed without a cure, as the specification's crossing rule allows.
+`signoff run --release` holds the release bars, under which nothing of what signoff judges may be open. It was not run at the commit of the results table. The six items of `signoff/pending` are the project's own, judged by `make crossings`, `make bad-inputs`, the startup bench's Vce note and runs of the extracted assembly at the crossings, rather than by a row of signoff. The first three items stay open with their best figures, each after three or more recorded attempts in `doc/design_notes.rst`. The two misses of the assembled IP at the crossings are listed without a cure, as the specification's crossing rule allows.
 
 `signoff run` applies each planted fault to a copy of the project and holds that its row fails there. Each patch in `tests/faults/` begins by saying that it is a deliberate test bug.
 
